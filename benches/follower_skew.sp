@@ -1,0 +1,165 @@
+* follower skew bench: held samples against a later top-plate edge
+* ==============================================================================
+* follower_skew.sp  --  top-plate edge moved 20 ps, held samples compared
+* ==============================================================================
+
+.param fin      = 58.59375meg
+.param vcm      = 0.8
+.param vpeak    = 0.2
+.param vrefdc   = 0.47
+.param tclk     = 2n
+.param tlaunch  = 0.3n
+.param tfirst   = 18.15n
+.param skew_c   = 0
+
+* ------------------------------------------------------------------------------
+* Supplies and reference
+* ------------------------------------------------------------------------------
+
+vsupply    vdd   0 {vdd}
+vfollower  vdd_f 0 {vdd}
+vground    vss   0 0
+vreference vref_source 0 {vrefdc}
+rreference vref_source vref 10
+creference vref 0 4p
+
+* ------------------------------------------------------------------------------
+* Input tone
+* ------------------------------------------------------------------------------
+
+* The phase puts sample 2 of the record on a zero crossing of vinp, so
+* sample 10 sits on its negative peak and sample 18 on its positive peak.
+vinput_p source_p 0 sin({vcm} {vpeak}  {fin} 0 0 {-360 * fin * tfirst})
+vinput_n source_n 0 sin({vcm} {-vpeak} {fin} 0 0 {-360 * fin * tfirst})
+rinput_p source_p vinp 50
+rinput_n source_n vinn 50
+
+* ------------------------------------------------------------------------------
+* Clock and logic enables
+* ------------------------------------------------------------------------------
+
+* A's period 0 starts at 0 and B's at 8 ns, so the run opens in A's reset with
+* its top plates grounded. Each enable leaves its source tlaunch after the
+* clock edge that would launch it.
+vclock    clock_source 0 pulse({vdd} 0 {tclk/2} 50p 50p {tclk/2 - 50p} {tclk})
+venable_r reset_source 0 pulse({vdd} 0 {1n + tlaunch} 50p 50p {6n - 50p} {4 * tclk})
+venable_s track_source 0 pulse(0 {vdd} {tlaunch} 50p 50p {2n - 50p} {4 * tclk})
+vselect_a sel_a_source 0 pulse({vdd} 0 {3n + tlaunch} 50p 50p {12n - 50p} {8 * tclk})
+vselect_b sel_b_source 0 pulse(0 {vdd} {7n + tlaunch} 50p 50p {4n - 50p} {8 * tclk})
+
+xbuffer_clk clk   clock_source vdd vss sg13g2_buf_4
+xbuffer_r   en_r  reset_source vdd vss sg13g2_buf_4
+xbuffer_s   en_s  track_source vdd vss sg13g2_buf_4
+xbuffer_a   sel_a sel_a_source vdd vss sg13g2_buf_4
+xbuffer_b   sel_b sel_b_source vdd vss sg13g2_buf_4
+
+* ------------------------------------------------------------------------------
+* Follower and its loads
+* ------------------------------------------------------------------------------
+
+* The operating point starts in A's reset. Without these hints it fails at
+* ss_cold, because B's top plates float until its own first reset.
+.nodeset v(clk)={vdd} v(en_r)={vdd} v(en_s)=0 v(sel_a)={vdd} v(sel_b)=0
+.nodeset v(topb_p)=0 v(topb_n)=0
+
+x1 vdd_f vss vinp vinn clk en_r en_s sel_a sel_b topa_p topa_n topb_p topb_n follower
+
+* Extra load on the hold-window line, zero in the first run. The second run
+* sizes it for a top-plate edge 20 ps later.
+xskew x1.window_n vss cparasitic c={skew_c}
+
+* Both arrays stay in their sampling state with bottom plates at vref
+xdac_a vdd vss vref topa_p topa_n vss vss vdd vss vss vss vss vss vss vss
++ bita6 bita5 bita4 bita3 bita2 bita1 bita0 cdac
+xdac_b vdd vss vref topb_p topb_n vss vss vdd vss vss vss vss vss vss vss
++ bitb6 bitb5 bitb4 bitb3 bitb2 bitb1 bitb0 cdac
+
+* ------------------------------------------------------------------------------
+* Runs
+* ------------------------------------------------------------------------------
+
+.csparam half    = {vdd / 2}
+.csparam swing   = {2 * vpeak}
+.csparam tone    = {fin}
+
+.control
+save v(clk) v(topa_p) v(topa_n) v(topb_p) v(topb_n)
++ v(x1.boost_a_p) v(x1.boost_a_n) v(x1.boost_b_p) v(x1.boost_b_n)
+
+let first_kept = 2
+let count = 32
+set run = 1
+while $run < 3
+  if $run = 2
+    alterparam skew_c = 3.4f
+    reset
+  end
+  tran 5p 268n 0 10p
+
+  * Same sample timing as follower.sp
+  let held_run = vector(count)
+  let open_run = vector(count)
+  let failures = 0
+  let sample = first_kept
+  while sample < first_kept + count
+    let index = sample - first_kept
+    let search = 1.5n + 8n * sample
+    let edge = -1
+    let opened_p = -1
+    let opened_n = -1
+    meas tran edge when v(clk)=$&half rise=1 td=$&search
+    if sample % 2 = 0
+      meas tran opened_p when v(x1.boost_a_p)=$&half fall=1 td=$&edge
+      meas tran opened_n when v(x1.boost_a_n)=$&half fall=1 td=$&edge
+    else
+      meas tran opened_p when v(x1.boost_b_p)=$&half fall=1 td=$&edge
+      meas tran opened_n when v(x1.boost_b_n)=$&half fall=1 td=$&edge
+    end
+    if edge < 0 | opened_p < edge | opened_n < edge
+      let failures = failures + 1
+    end
+    let read = edge + 0.9n
+    if sample % 2 = 0
+      meas tran plate_p find v(topa_p) at=$&read
+      meas tran plate_n find v(topa_n) at=$&read
+    else
+      meas tran plate_p find v(topb_p) at=$&read
+      meas tran plate_n find v(topb_n) at=$&read
+    end
+    let held_run[$&index] = plate_p - plate_n
+    let open_run[$&index] = (opened_p + opened_n) / 2 - edge
+    let sample = sample + 1
+  end
+  if failures > 0
+    echo "error: run $run has $&failures samples without a clock edge or a top-plate opening"
+  end
+  let next = $run + 1
+  set run = "$&next"
+end
+
+* The first run is plot tran1 and the second tran2
+let shift = tran2.open_run - tran1.open_run
+let change = abs(tran2.held_run - tran1.held_run)
+let total_failures = tran1.failures + tran2.failures
+
+* Gain from a sine fit of the first run, 15 cycles in 32 samples
+let angle = 2 * pi * 15 * vector(count) / count
+let in_phase = 2 * mean(tran1.held_run * sin(angle))
+let quadrature = 2 * mean(tran1.held_run * cos(angle))
+let gain = sqrt(in_phase * in_phase + quadrature * quadrature) / swing
+
+if total_failures > 0
+  echo "error: skew runs incomplete"
+else
+  let edge_shift_ps = mean(shift) * 1e12
+  let held_shift_mv = maximum(change) * 1000
+  let slope_limit_mv = 0.1 * swing * 2 * pi * tone * mean(shift) * gain * 1000
+  let follower_gain = gain
+  print edge_shift_ps
+  print held_shift_mv
+  print slope_limit_mv
+  print follower_gain
+end
+.endc
+
+.end

@@ -1,0 +1,112 @@
+// =============================================================================
+// sar_logic.sv  --  ping-pong SAR sequencing and output register
+// =============================================================================
+
+module sar_logic (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [6:0] bits_a,
+    input  logic [6:0] bits_b,
+    output logic       en_r,
+    output logic       en_s,
+    output logic       sel_a,
+    output logic       sel_b,
+    output logic       clr_a,
+    output logic       clr_b,
+    output logic       en_a,
+    output logic       en_b,
+    output logic [6:0] ptr_a,
+    output logic [6:0] ptr_b,
+    output logic [6:0] dout,
+    output logic       dvalid
+);
+
+    localparam logic [2:0] PERIOD_RESET_A = 3'd0;
+    localparam logic [2:0] PERIOD_RESET_B = 3'd4;
+
+    // -------------------------------------------------------------------------
+    // Period counter (A's count, B runs four periods behind)
+    // -------------------------------------------------------------------------
+
+    logic [2:0] period;
+    logic [2:0] period_next;
+
+    assign period_next = period + 3'd1;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) period <= 3'd7;
+        else        period <= period_next;
+    end
+
+    // Bit pointer of a sub-SAR in its own period p: bit 7-p for p = 1 .. 7
+    function automatic logic [6:0] pointer(input logic [2:0] own_period);
+        pointer = (own_period == 3'd0) ? 7'd0 : 7'b1000000 >> (own_period - 3'd1);
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Rising-edge outputs, used in the low phase that follows
+    // -------------------------------------------------------------------------
+
+    // The bit latches come up half set, so clr is held through reset.
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en_s  <= 1'b0;
+            clr_a <= 1'b1;
+            clr_b <= 1'b1;
+            en_a  <= 1'b0;
+            en_b  <= 1'b0;
+            ptr_a <= 7'd0;
+            ptr_b <= 7'd0;
+        end else begin
+            en_s  <= period_next == PERIOD_RESET_A || period_next == PERIOD_RESET_B;
+            clr_a <= period_next == PERIOD_RESET_A;
+            clr_b <= period_next == PERIOD_RESET_B;
+            en_a  <= period_next != PERIOD_RESET_A;
+            en_b  <= period_next != PERIOD_RESET_B;
+            ptr_a <= pointer(period_next - PERIOD_RESET_A);
+            ptr_b <= pointer(period_next - PERIOD_RESET_B);
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Falling-edge outputs, used in the high phase that follows
+    // -------------------------------------------------------------------------
+
+    // en_r and the top-plate selects must be settled before the rising edge
+    // that starts a reset, so they are launched half a period earlier.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en_r  <= 1'b0;
+            sel_a <= 1'b0;
+            sel_b <= 1'b0;
+        end else begin
+            en_r  <= period == PERIOD_RESET_A - 3'd1 || period == PERIOD_RESET_B - 3'd1;
+            sel_a <= period == PERIOD_RESET_A - 3'd1 || period == PERIOD_RESET_A;
+            sel_b <= period == PERIOD_RESET_B - 3'd1 || period == PERIOD_RESET_B;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Decision read and output register
+    // -------------------------------------------------------------------------
+
+    // The read shares its edge with the start of the sub-SAR's reset, and the
+    // latches are cleared only after clr rises from this same edge.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dout   <= 7'd0;
+            dvalid <= 1'b0;
+        end else begin
+            dvalid <= 1'b0;
+            if (period_next == PERIOD_RESET_A) begin
+                dout   <= bits_a;
+                dvalid <= 1'b1;
+            end else if (period_next == PERIOD_RESET_B) begin
+                dout   <= bits_b;
+                dvalid <= 1'b1;
+            end
+        end
+    end
+
+endmodule
