@@ -43,8 +43,8 @@ xchannel vdd vss vinp vinn vref clk
 + en_r en_s sel_a sel_b clr_a clr_b en_a en_b
 + ptr_a6 ptr_a5 ptr_a4 ptr_a3 ptr_a2 ptr_a1 ptr_a0
 + ptr_b6 ptr_b5 ptr_b4 ptr_b3 ptr_b2 ptr_b1 ptr_b0
-+ bits_a6 bits_a5 bits_a4 bits_a3 bits_a2 bits_a1 bits_a0
-+ bits_b6 bits_b5 bits_b4 bits_b3 bits_b2 bits_b1 bits_b0
++ bits_a6 bits_a5 bits_a4 bits_a3 bits_a2 bits_a1
++ bits_b6 bits_b5 bits_b4 bits_b3 bits_b2 bits_b1 held_a held_b
 + dout_in6 dout_in5 dout_in4 dout_in3 dout_in2 dout_in1 dout_in0 dvalid_in
 + dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid channel
 
@@ -67,15 +67,15 @@ cdvalid dvalid 0 20f
 * Every bridge and d_cosim delay is set here, because XSPICE defaults to 1 ns.
 * The 150 ps of the logic stands for its clock tree and clock-to-output delay.
 alogic_in [clk reset_source
-+ bits_a6 bits_a5 bits_a4 bits_a3 bits_a2 bits_a1 bits_a0
-+ bits_b6 bits_b5 bits_b4 bits_b3 bits_b2 bits_b1 bits_b0]
++ bits_a6 bits_a5 bits_a4 bits_a3 bits_a2 bits_a1
++ bits_b6 bits_b5 bits_b4 bits_b3 bits_b2 bits_b1 held_a held_b]
 + [d_clk d_rst_n
-+ d_bits_a6 d_bits_a5 d_bits_a4 d_bits_a3 d_bits_a2 d_bits_a1 d_bits_a0
-+ d_bits_b6 d_bits_b5 d_bits_b4 d_bits_b3 d_bits_b2 d_bits_b1 d_bits_b0] to_logic
++ d_bits_a6 d_bits_a5 d_bits_a4 d_bits_a3 d_bits_a2 d_bits_a1
++ d_bits_b6 d_bits_b5 d_bits_b4 d_bits_b3 d_bits_b2 d_bits_b1 d_held_a d_held_b] to_logic
 
 alogic [d_clk d_rst_n
-+ d_bits_a6 d_bits_a5 d_bits_a4 d_bits_a3 d_bits_a2 d_bits_a1 d_bits_a0
-+ d_bits_b6 d_bits_b5 d_bits_b4 d_bits_b3 d_bits_b2 d_bits_b1 d_bits_b0]
++ d_bits_a6 d_bits_a5 d_bits_a4 d_bits_a3 d_bits_a2 d_bits_a1
++ d_bits_b6 d_bits_b5 d_bits_b4 d_bits_b3 d_bits_b2 d_bits_b1 d_held_a d_held_b]
 + [d_en_r d_en_s d_sel_a d_sel_b d_clr_a d_clr_b d_en_a d_en_b
 + d_ptr_a6 d_ptr_a5 d_ptr_a4 d_ptr_a3 d_ptr_a2 d_ptr_a1 d_ptr_a0
 + d_ptr_b6 d_ptr_b5 d_ptr_b4 d_ptr_b3 d_ptr_b2 d_ptr_b1 d_ptr_b0
@@ -117,7 +117,7 @@ save v(xchannel.vref_a) v(xchannel.vref_b) v(vref) i(vsupply) i(vreference)
 * into gmin stepping for over a minute, and the logic's reset and the first
 * discarded conversions bring every latch to a known state.
 set xtrtol=7
-tran 100p 286n 0 50p uic
+tran 100p 288n 0 50p uic
 
 meas tran supply_current avg i(vsupply) from=37n to=285n
 meas tran reference_current avg i(vreference) from=37n to=285n
@@ -139,7 +139,7 @@ while edge < 140
   let edge = edge + 1
 end
 
-eprvcd d_clk d_rst_n d_bits_a6 d_bits_a5 d_bits_a4 d_bits_a3 d_bits_a2 d_bits_a1 d_bits_a0 d_bits_b6 d_bits_b5 d_bits_b4 d_bits_b3 d_bits_b2 d_bits_b1 d_bits_b0 d_en_r d_en_s d_sel_a d_sel_b d_clr_a d_clr_b d_en_a d_en_b d_ptr_a6 d_ptr_a5 d_ptr_a4 d_ptr_a3 d_ptr_a2 d_ptr_a1 d_ptr_a0 d_ptr_b6 d_ptr_b5 d_ptr_b4 d_ptr_b3 d_ptr_b2 d_ptr_b1 d_ptr_b0 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_dvalid > logic.vcd
+eprvcd d_clk d_rst_n d_bits_a6 d_bits_a5 d_bits_a4 d_bits_a3 d_bits_a2 d_bits_a1 d_bits_b6 d_bits_b5 d_bits_b4 d_bits_b3 d_bits_b2 d_bits_b1 d_held_a d_held_b d_en_r d_en_s d_sel_a d_sel_b d_clr_a d_clr_b d_en_a d_en_b d_ptr_a6 d_ptr_a5 d_ptr_a4 d_ptr_a3 d_ptr_a2 d_ptr_a1 d_ptr_a0 d_ptr_b6 d_ptr_b5 d_ptr_b4 d_ptr_b3 d_ptr_b2 d_ptr_b1 d_ptr_b0 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_dvalid > logic.vcd
 .endc
 
 .end

@@ -33,9 +33,12 @@ puts [format "amplitude_lsb = %.2f" [dict get $figures signal]]
 set rename {d_clk clk d_rst_n rst_n
     d_en_r en_r d_en_s en_s d_sel_a sel_a d_sel_b sel_b
     d_clr_a clr_a d_clr_b clr_b d_en_a en_a d_en_b en_b d_dvalid dvalid}
+lappend rename d_held_a held_a d_held_b held_b
+foreach bit {6 5 4 3 2 1} {
+    lappend rename d_bits_a$bit bits_a\[$bit\] d_bits_b$bit bits_b\[$bit\]
+}
 foreach bit {6 5 4 3 2 1 0} {
-    lappend rename d_bits_a$bit bits_a\[$bit\] d_bits_b$bit bits_b\[$bit\] \
-        d_ptr_a$bit ptr_a\[$bit\] d_ptr_b$bit ptr_b\[$bit\] d_dout$bit dout\[$bit\]
+    lappend rename d_ptr_a$bit ptr_a\[$bit\] d_ptr_b$bit ptr_b\[$bit\] d_dout$bit dout\[$bit\]
 }
 set activity [file join $run_folder logic_activity.vcd]
 vcd::write $dump $activity sar_logic $rename

@@ -30,8 +30,8 @@ creference vref 0 4p
 * Input tone
 * ------------------------------------------------------------------------------
 
-* The phase puts sample 2 of the record on a zero crossing of vinp, so
-* sample 10 sits on its negative peak and sample 18 on its positive peak.
+* The phase puts sample 2 on a rising zero crossing of vinp, so sample 10
+* sits on its negative peak and sample 26 on its positive peak.
 vinput_p source_p 0 sin({vcm} {vpeak}  {fin} 0 0 {-360 * fin * tfirst})
 vinput_n source_n 0 sin({vcm} {-vpeak} {fin} 0 0 {-360 * fin * tfirst})
 rinput_p source_p vinp 50
@@ -111,11 +111,15 @@ xsettled_sink_n settled_n replica_gate_n vss vss sg13_lv_nmos w={sink_w} l={sink
 .csparam upper  = {0.9 * vdd}
 .csparam supply = {vdd}
 
+* Looser absolute tolerances halve the run time and move THD by under 0.5 dB.
+* A 20 ps step limit moves the held samples by about 0.1 mV.
+.option abstol=1e-10 chgtol=1e-13
+
 .control
 save v(clk) v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(x1.gate_a) v(x1.gate_b)
 + v(x1.boost_a_p) v(x1.boost_a_n) v(x1.boost_b_p) v(x1.boost_b_n)
 + v(x1.out_p) v(x1.out_n) v(settled_p) v(settled_n) i(vsense_p) i(vsense_n) i(vfollower)
-tran 5p 268n 0 10p
+tran 100p 268n 0 20p
 
 * Samples fall on the clock edges at 2 ns + 8 ns k, A on even k. The first two
 * are discarded.

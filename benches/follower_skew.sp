@@ -27,8 +27,8 @@ creference vref 0 4p
 * Input tone
 * ------------------------------------------------------------------------------
 
-* The phase puts sample 2 of the record on a zero crossing of vinp, so
-* sample 10 sits on its negative peak and sample 18 on its positive peak.
+* The phase puts sample 2 on a rising zero crossing of vinp, so sample 10
+* sits on its negative peak and sample 26 on its positive peak.
 vinput_p source_p 0 sin({vcm} {vpeak}  {fin} 0 0 {-360 * fin * tfirst})
 vinput_n source_n 0 sin({vcm} {-vpeak} {fin} 0 0 {-360 * fin * tfirst})
 rinput_p source_p vinp 50
@@ -91,7 +91,7 @@ let count = 32
 set run = 1
 while $run < 3
   if $run = 2
-    alterparam skew_c = 3.4f
+    alterparam skew_c = 3.7f
     reset
   end
   tran 5p 268n 0 10p
@@ -153,6 +153,7 @@ if total_failures > 0
 else
   let edge_shift_ps = mean(shift) * 1e12
   let held_shift_mv = maximum(change) * 1000
+  * Steepest input slope, with the measured shift in place of the nominal 20 ps
   let slope_limit_mv = 0.1 * swing * 2 * pi * tone * mean(shift) * gain * 1000
   let follower_gain = gain
   print edge_shift_ps

@@ -73,9 +73,9 @@ foreach trim -30m 30m
   alterparam vtrim = $trim
   reset
   tran 5p 4.2n
-  meas tran level avg v(vdd) from=0.5n to=4n
-  meas tran dp_peak max v(dp) from=2.5n to=4n
-  meas tran dn_peak max v(dn) from=2.5n to=4n
+  meas tran level avg v(vdd) from=0.5n to=4n > /dev/null
+  meas tran dp_peak max v(dp) from=2.5n to=4n > /dev/null
+  meas tran dn_peak max v(dn) from=2.5n to=4n > /dev/null
   let up = dp_peak gt level/2 and dn_peak lt level/2
   let down = dn_peak gt level/2 and dp_peak lt level/2
   if $trim = -30m and not down
@@ -88,16 +88,18 @@ foreach trim -30m 30m
   end
 end
 
+* Eight halvings of the 60 mV bracket leave 0.23 mV, a fifteenth of the
+* offset sigma, at 10 transients a sample.
 if $failed = 0
-  repeat 11
+  repeat 8
     let middle = ($low + $high)/2
     set trim = "$&middle"
     alterparam vtrim = $trim
     reset
     tran 5p 4.2n
-    meas tran level avg v(vdd) from=0.5n to=4n
-    meas tran dp_peak max v(dp) from=2.5n to=4n
-    meas tran dn_peak max v(dn) from=2.5n to=4n
+    meas tran level avg v(vdd) from=0.5n to=4n > /dev/null
+    meas tran dp_peak max v(dp) from=2.5n to=4n > /dev/null
+    meas tran dn_peak max v(dn) from=2.5n to=4n > /dev/null
     let up = dp_peak gt level/2 and dn_peak lt level/2
     let down = dn_peak gt level/2 and dp_peak lt level/2
     if up and down

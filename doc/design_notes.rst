@@ -12,6 +12,7 @@ Design notes
 The first whole-channel transient at tt ran at about 7.8 s of CPU per
 simulated ns, so the 286 ns record would have taken over half an hour on one
 thread. Three causes were found by timing 12 ns to 40 ns slices of the run.
+(The record then ended at 286 ns; it now ends at 288 ns, see note 6.)
 
 * ``tran 5p`` without a maximum step made ngspice cap every step at 5 ps.
 * XSPICE lowers trtol from 7 to 1 for the whole circuit as soon as an A device
@@ -19,7 +20,7 @@ thread. Three causes were found by timing 12 ns to 40 ns slices of the run.
 * The operating point failed through gmin and source stepping for about 86 s
   before falling back to a transient start.
 
-The bench now runs ``tran 100p 286n 0 50p uic`` after ``set xtrtol=7``, with
+The bench now runs ``tran 100p 288n 0 50p uic`` after ``set xtrtol=7``, with
 ``reltol=1e-3 abstol=1e-10 chgtol=1e-13`` on that deck alone. The first run
 with those settings took 6 min 16 s at tt (schematic, with a first cut of the
 comparator). About 10 ms of every Newton iteration is spent loading about 700
@@ -36,3 +37,128 @@ ran to strings of ones (ENOB 1.9 bit at tt, schematic). This is the hazard of
 finding R1 seen from the pointer side. The decision outputs are gated with the
 evaluation phase inside the comparator, so they fall within tens of
 picoseconds of the clock edge, well before any pointer can move.
+
+3. Comparator outputs glitched at the start of evaluation
+=========================================================
+
+In a PMOS-input StrongARM both outputs rise together before one of them falls
+back. In an earlier version of the comparator both decision outputs rose for
+a moment at the start of evaluation at ss_cold (whole-channel run, schematic),
+so both sides' bit latches could be set. Each decision output now needs its own side
+above and the other side below a low-threshold detector, with the winning
+side delayed by one more inverter than the losing side's check, so dp and dn
+are never high together; clk pulls both low one gate after its rising edge.
+
+4. Follower
+===========
+
+Failures of the follower's first cut, each with the fix now in the schematic:
+
+* Plain transmission-gate input switches were too resistive to track the
+  tone at ss_cold. The input switches are bootstrapped NMOS, 3 um wide, with
+  a 97 fF boost capacitor.
+* Plain top-plate switches lost gate drive with the top plates near 0.45 V at
+  ss_cold. They are bootstrapped too, with a 183 fF boost capacitor for a
+  nearly constant gate drive.
+* The output common mode sat too low for the sinks. The follower devices have
+  L = 0.3 um, which lowers their gate-source drop.
+* The top plates floated in a gap between the reset and the sampling window.
+  A slowly falling copy of phi_r bridges the gap in the window gate.
+* The follower bench's operating point failed at ss_cold, because B's top
+  plates float until B's first reset. The bench gives node hints for the reset
+  state.
+
+5. cdac
+=======
+
+* Clearing a latch while its ground switch was still driven drew a
+  shoot-through current. The ground switch's gate is NOR(qb, clr).
+* The reference switches of the bottom plates have only about 0.6 V of gate
+  drive at ss_cold (about 0.56 kohm, a pole near 0.15 ns). Not fixed; the loop
+  bench shows about 1.7 ns from the evaluation edge until the top plates settle
+  within 1.5 mV at ss_cold, which is inside the 2 ns bit period.
+
+6. Last decision read too early
+===============================
+
+With all seven decisions read at the rising edge that starts the next period
+0, the last decision, which starts 1 ns before that edge, was read before its
+latch was set at the slow corners: the last bit was 0 in nearly every code at
+ss_cold and ss_hot (channel bench, schematic). This is case C3 of the design
+review. Bits 6 to 1 are now read at the falling edge that starts the last
+evaluation, and the last decision from the comparator's held output at the
+rising edge that starts period 1, while that comparator stays disabled. ENOB
+at ss_hot rose from 5.64 to 6.32 bit (``signoff sim signoff/channel.toml
+channel --corner ss_hot``, schematic, before the clock buffer of note 8). The
+record now ends at 288 ns, 2 ns later, so that the last strobe still falls
+inside it.
+
+A first version held bits 6 to 1 in 12 extra flip-flops, and the logic's
+share of power rose from 0.77 to 1.24 mW (OpenSTA, synthesised netlist, tt
+run's activity). The bits are now read into dout itself, which is whole while
+dvalid is high; the logic's share went back to 0.83 mW.
+
+7. Reference switch width
+=========================
+
+To cut the reference error at the comparator edges at the slow corners, the
+triode switch from the vref pin to vref_a and vref_b was made three times
+wider (120 um). The error did not fall at ss_cold and ss_hot (3.3 and 3.6 mV
+against 3.8 and 3.1 mV) and rose at tt (2.23 against 1.46 mV), so the 40 um
+switch was kept. The error is set by the charge the bottom plates draw within
+an evaluation, not by the switch. The reference_error row stays open at the
+slow and fast corners.
+
+8. Slow clock edge left small residues undecided at ss_cold
+===========================================================
+
+With a sg13g2_buf_4 on the clk pin, the whole channel reached only 2.6 bit at
+ss_cold (schematic). Waveforms of sub-SAR A at ss_cold showed residues of 5 to
+7 mV that never resolved: the buffered clock fell over about 0.3 ns, the
+comparator tail opened over another 0.4 ns, and during that slow integration
+the input pair's drains kicked the floating top plates by as much as the
+residue itself, in the direction that cancels it. The decisions came after clk
+had risen again, so no capacitor moved (case C2 of the design review). The
+buffer on the clk pin is now a sg13g2_buf_16, and ss_cold reached 5.31 bit
+(``signoff sim signoff/channel.toml channel --corner ss_cold``, schematic). The
+comparator bench drives its comparator from its own buf_4 and does not load
+that buffer with the follower and the other comparator, which is why it did
+not show the effect.
+
+9. Comparator delay at ss_cold
+==============================
+
+comparator_delay asks for 0.9 ns at 3 mV at every corner. The comparator meets
+it at tt, ss_hot and ff_hot (0.45, 0.81 and 0.34 ns) but takes 1.007 ns at
+ss_cold with the top plates at 0.45 V, where the input pair has about 0.6 V of
+gate drive left at 1.08 V (comparator bench, schematic). Three attempts, each
+simulated with the comparator bench's cases at ss_cold:
+
+* Attempt 1, the cell as built: a first tail of 6 um and a main tail of 40 um
+  that opens two inverters after clk, for a low-overdrive integration that
+  keeps the offset small (sigma 3.39 mV over 40 samples at tt, against 4.0).
+  1.007 ns.
+* Attempt 2, the main tail opened by clk directly and the input fingers widened
+  from 2.1 to 3.2 um: 0.888 ns, but the decision then came so close to the
+  rising edge that the held SR latch missed it, and the shorter integration
+  would raise the offset. Not taken.
+* Attempt 3, the input pair's drain nodes equalised in reset instead of
+  grounded, which removes their charge-up time: 0.846 ns with the wider
+  fingers, but the comparator then kept a memory of the previous decision and
+  made the second decision of each case wrong. Not taken.
+
+The row stays in ``signoff/pending`` with 1.007 ns. Of the 1.0 ns, about
+0.13 ns is the tail opening, 0.5 ns the common-mode rise and regeneration of
+the latch at 0.45 V, and 0.37 ns the detectors and gates that keep dp and dn
+apart (note 3).
+
+10. Loop bench false alarm and operating point
+==============================================
+
+The one-bit loop bench first judged the next bit by its bottom-plate voltage
+and reported it disturbed at both slow corners. The waveforms showed the bit 5
+latch untouched: its bottom plate dips by up to 78 mV through the top plate
+while bit 6's capacitor switches, because its reference switch has only about
+0.6 V of gate drive at ss_cold. The bench now judges the gates of bit 5's
+ground switches. At ss_hot the bench's operating point failed, so it starts
+from zero with the top plates held at their residues by the bench until 3 ns.

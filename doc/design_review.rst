@@ -13,7 +13,8 @@ The plan of the channel was reviewed before design work began, by reading and
 hand calculation with the kit's models and Liberty. No simulation was part of
 the review. Each fault below was shown with a failing case, the plan was fixed,
 and no limit of the specification was eased. A second reading of the plan added
-case C1. The last column names the test or run that covers each fault, or says
+cases C1 to C4, each of which was then checked by the shortest simulation that
+could show it. The last column names the test or run that covers each fault, or says
 plainly that nothing covers it yet.
 
 2. Findings
@@ -110,3 +111,40 @@ The findings are listed in the table below with their severity and fix.
        to the opening of the top-plate switch, held to 0.9 ns at every corner
        by a row of the project's configuration. The SDC constraint on the
        enables and sel_a/sel_b waits for the flow, which is not built yet.
+   * - C2
+     - A residue too small for the comparator to resolve before clk rises sets
+       no bit latch, so the bit reads 0 while its capacitor stays unswitched,
+       and the code can be off by up to 32 LSB.
+     - high
+     - Not fixed yet. The intended fix forces a default decision at the edge
+       that ends each evaluation, so that the stored bit always matches the
+       capacitor that moved.
+     - Seen in the whole-channel run at ss_cold (schematic): evaluations with
+       residues of 5 to 7 mV stayed undecided and one conversion read 0 where
+       about 13 was due. Listed in ``signoff/pending``; the sub-SAR bench
+       case with a near-zero input comes with the fix.
+   * - C3
+     - Reading all seven decisions at the rising edge that starts the next
+       period 0 leaves the last decision no setup time at the slow corners,
+       and that edge also launches the clear of the bit latches.
+     - high
+     - Bits 6 to 1 are read at the falling edge that starts the last
+       evaluation. The last decision is read from the comparator's held output
+       at the rising edge that starts period 1, while that comparator stays
+       disabled. Neither read shares an edge with the clear.
+     - The channel bench: before the fix, the last bit read 0 in nearly every
+       code at ss_cold and ss_hot (schematic); after it, ss_hot rose from
+       5.64 to 6.32 bit. The hold timing of the reads waits for the flow,
+       which is not built yet.
+   * - C4
+     - A comparator whose SR latch sets the bit latches still holds the last
+       decision when the pointer moves, so the next bit's latch is set before
+       its own evaluation.
+     - high
+     - The bit latches are set by the comparator's raw decision outputs, which
+       clk pulls low within about 0.1 ns of its rising edge, before a pointer
+       can move. The SR latch only holds the last decision for the read.
+     - The comparator bench prints clear_ns, the time from the rising clock
+       edge to the decision output falling, and fails a decision that is not
+       cleared. ``make loop`` at ss_hot and ss_cold. The minimum delay on
+       the pointers waits for the flow's SDC, which is not built yet.

@@ -11,8 +11,10 @@ module sar_cosim (
     sar_logic logic_core (
         .clk    (in_vec[15]),
         .rst_n  (in_vec[14]),
-        .bits_a (in_vec[13:7]),
-        .bits_b (in_vec[6:0]),
+        .bits_a (in_vec[13:8]),
+        .bits_b (in_vec[7:2]),
+        .held_a (in_vec[1]),
+        .held_b (in_vec[0]),
         .en_r   (out_vec[29]),
         .en_s   (out_vec[28]),
         .sel_a  (out_vec[27]),

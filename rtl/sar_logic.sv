@@ -5,8 +5,10 @@
 module sar_logic (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic [6:0] bits_a,
-    input  logic [6:0] bits_b,
+    input  logic [6:1] bits_a,
+    input  logic [6:1] bits_b,
+    input  logic       held_a,
+    input  logic       held_b,
     output logic       en_r,
     output logic       en_s,
     output logic       sel_a,
@@ -91,20 +93,46 @@ module sar_logic (
     // Decision read and output register
     // -------------------------------------------------------------------------
 
-    // The read shares its edge with the start of the sub-SAR's reset, and the
-    // latches are cleared only after clr rises from this same edge.
+    // Bits 6 to 1 are read into dout at the falling edge that starts a
+    // sub-SAR's last evaluation, a whole period after bit 1 was decided. The
+    // last decision is read from the comparator's held output at the rising
+    // edge that starts the sub-SAR's period 1, with dvalid: it was decided a
+    // period and a half earlier, and the comparator stays disabled through
+    // period 0, so that output holds until the falling edge after the read.
+    // Neither read shares an edge with clr, which clears the bit latches from
+    // the start of period 0. dout is whole while dvalid is high, and its upper
+    // bits move to the other sub-SAR's conversion 1.5 periods after dvalid
+    // falls. Reading into dout itself needs no second set of 12 flops.
+    localparam logic [2:0] LAST_A = PERIOD_RESET_A - 3'd1;
+    localparam logic [2:0] LAST_B = PERIOD_RESET_B - 3'd1;
+
+    logic [6:1] dout_upper;
+    logic       dout_last;
+
+    assign dout = {dout_upper, dout_last};
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            dout_upper <= 6'd0;
+        end else if (period == LAST_A) begin
+            dout_upper <= bits_a;
+        end else if (period == LAST_B) begin
+            dout_upper <= bits_b;
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            dout   <= 7'd0;
-            dvalid <= 1'b0;
+            dout_last <= 1'b0;
+            dvalid    <= 1'b0;
         end else begin
             dvalid <= 1'b0;
-            if (period_next == PERIOD_RESET_A) begin
-                dout   <= bits_a;
-                dvalid <= 1'b1;
-            end else if (period_next == PERIOD_RESET_B) begin
-                dout   <= bits_b;
-                dvalid <= 1'b1;
+            if (period == PERIOD_RESET_A) begin
+                dout_last <= held_a;
+                dvalid    <= 1'b1;
+            end else if (period == PERIOD_RESET_B) begin
+                dout_last <= held_b;
+                dvalid    <= 1'b1;
             end
         end
     end

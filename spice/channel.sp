@@ -8,8 +8,8 @@
 + en_r en_s sel_a sel_b clr_a clr_b en_a en_b
 + ptr_a6 ptr_a5 ptr_a4 ptr_a3 ptr_a2 ptr_a1 ptr_a0
 + ptr_b6 ptr_b5 ptr_b4 ptr_b3 ptr_b2 ptr_b1 ptr_b0
-+ bits_a6 bits_a5 bits_a4 bits_a3 bits_a2 bits_a1 bits_a0
-+ bits_b6 bits_b5 bits_b4 bits_b3 bits_b2 bits_b1 bits_b0
++ bits_a6 bits_a5 bits_a4 bits_a3 bits_a2 bits_a1
++ bits_b6 bits_b5 bits_b4 bits_b3 bits_b2 bits_b1 held_a held_b
 + dout_in6 dout_in5 dout_in4 dout_in3 dout_in2 dout_in1 dout_in0 dvalid_in
 + dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid
 
@@ -17,7 +17,12 @@
 * Clock input
 * ------------------------------------------------------------------------------
 
-xclock_buffer     clock          clk          vdd vss sg13g2_buf_4
+* One kit buffer drives the follower's phase gates and both comparators, about
+* 0.1 pF of gates. A buf_4 left a falling edge of about 0.3 ns at ss_cold, so
+* the comparators' tails opened slowly, their inputs integrated longer and
+* kicked back harder, and small residues stayed undecided (see the design
+* notes); buf_16 keeps the edge short.
+xclock_buffer     clock          clk          vdd vss sg13g2_buf_16
 
 * ------------------------------------------------------------------------------
 * References
@@ -25,8 +30,12 @@ xclock_buffer     clock          clk          vdd vss sg13g2_buf_4
 
 * Each sub-SAR has its own decoupled reference behind a triode switch, so the
 * charge one draws in its reset does not reach the other's comparator edges.
+* 40 um in 8 fingers of 5 um; three times that width left the error at the
+* comparator edges no smaller (see the design notes).
 xref_switch_a     vref vdd vref_a vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
++ as=6.8p ad=5.8p ps=49u pd=42u
 xref_switch_b     vref vdd vref_b vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
++ as=6.8p ad=5.8p ps=49u pd=42u
 xref_decap_a      vref_a vss cap_cmim w=60u l=60u m=2
 xref_decap_b      vref_b vss cap_cmim w=60u l=60u m=2
 
@@ -84,7 +93,6 @@ xgate_bit_a4      bits_a4        bit_a4       vdd vss sg13g2_buf_1
 xgate_bit_a3      bits_a3        bit_a3       vdd vss sg13g2_buf_1
 xgate_bit_a2      bits_a2        bit_a2       vdd vss sg13g2_buf_1
 xgate_bit_a1      bits_a1        bit_a1       vdd vss sg13g2_buf_1
-xgate_bit_a0      bits_a0        bit_a0       vdd vss sg13g2_buf_1
 
 xgate_bit_b6      bits_b6        bit_b6       vdd vss sg13g2_buf_1
 xgate_bit_b5      bits_b5        bit_b5       vdd vss sg13g2_buf_1
@@ -92,13 +100,14 @@ xgate_bit_b4      bits_b4        bit_b4       vdd vss sg13g2_buf_1
 xgate_bit_b3      bits_b3        bit_b3       vdd vss sg13g2_buf_1
 xgate_bit_b2      bits_b2        bit_b2       vdd vss sg13g2_buf_1
 xgate_bit_b1      bits_b1        bit_b1       vdd vss sg13g2_buf_1
-xgate_bit_b0      bits_b0        bit_b0       vdd vss sg13g2_buf_1
 
-* Held decisions load the comparators as a debug port would
-xgate_decision_a  decision_a_out decision_a   vdd vss sg13g2_inv_1
-xgate_decision_ab decision_ab_out decision_a_b vdd vss sg13g2_inv_1
-xgate_decision_b  decision_b_out decision_b   vdd vss sg13g2_inv_1
-xgate_decision_bb decision_bb_out decision_b_b vdd vss sg13g2_inv_1
+* The last decision is read from each comparator's held output, so q passes
+* the boundary like the bits and qb carries the same gate as a balancing load.
+* The cdac's own latch of that decision switches no capacitor and is unread.
+xgate_held_a      held_a         decision_a   vdd vss sg13g2_buf_1
+xgate_held_b      held_b         decision_b   vdd vss sg13g2_buf_1
+xgate_held_ab     held_ab        decision_a_b vdd vss sg13g2_buf_1
+xgate_held_bb     held_bb        decision_b_b vdd vss sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
 * Output drivers
