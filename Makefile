@@ -20,7 +20,7 @@ SYNTH    := build/synth/sar_logic.v
 SIM       = signoff sim $(CONFIG)
 
 .PHONY: all netlists cosim lint synth test check clean
-.PHONY: channel follower comparator offset loop follower-skew offset-yield
+.PHONY: channel follower comparator offset phases loop follower-skew offset-yield
 
 all: netlists cosim synth
 
@@ -76,7 +76,7 @@ check: lint all test
 channel: all
 	$(SIM) channel --corner $(CORNER)
 
-follower comparator offset: netlists
+follower comparator offset phases: netlists
 	$(SIM) $@ --corner $(CORNER)
 
 # One-bit loop at both slow corners

@@ -111,9 +111,11 @@ xsettled_sink_n settled_n replica_gate_n vss vss sg13_lv_nmos w={sink_w} l={sink
 .csparam upper  = {0.9 * vdd}
 .csparam supply = {vdd}
 
-* Looser absolute tolerances halve the run time and move THD by under 0.5 dB.
-* A 20 ps step limit moves the held samples by about 0.1 mV.
-.option abstol=1e-10 chgtol=1e-13
+* abstol=1e-11 and chgtol=1e-14 cut the run time by about a tenth against
+* ngspice's defaults. The looser 1e-10 and 1e-13 stopped at 134 ns with a
+* time step too small at ss_cold and ss_hot. A 20 ps step limit moves the
+* held samples by about 0.1 mV.
+.option abstol=1e-11 chgtol=1e-14
 
 .control
 save v(clk) v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(x1.gate_a) v(x1.gate_b)

@@ -27,6 +27,12 @@ comparator). About 10 ms of every Newton iteration is spent loading about 700
 PSP devices, so the device count of the boundary cells and the arrays is what
 sets the run time from here.
 
+With the present cells the run took 8 min 20 s at ss_cold on one thread
+(``signoff sim signoff/channel.toml channel --corner ss_cold``, schematic),
+inside the 10 minutes asked for, while three other ngspice runs shared the
+machine. The same runs took 8 min 31 s at tt, 8 min 22 s at ss_hot and
+9 min 55 s at ff_hot.
+
 2. Held decision set the next bit
 =================================
 
@@ -162,3 +168,14 @@ while bit 6's capacitor switches, because its reference switch has only about
 0.6 V of gate drive at ss_cold. The bench now judges the gates of bit 5's
 ground switches. At ss_hot the bench's operating point failed, so it starts
 from zero with the top plates held at their residues by the bench until 3 ns.
+
+11. Follower bench stopped at the slow corners
+==============================================
+
+With abstol=1e-10 and chgtol=1e-13, chosen at tt to shorten the follower
+bench, the run stopped at 134 ns with a time step too small at ss_cold and
+ss_hot, so follower_thd had no value there. A series resistor in the sink
+replica and rshunt did not help; ngspice's default tolerances, a 10 ps step
+limit, and abstol=1e-11 with chgtol=1e-14 all ran through. The bench uses the
+last, the fastest of the three (9 min 47 s at ss_cold, with other runs sharing
+the machine).

@@ -11,7 +11,7 @@ biela-track is one channel of a time-interleaved SAR ADC on IHP SG13G2. It resol
                    │ delayed top-plate switch ├─────────►│ cdac B     │◄┤ comparator │◄── clk, en_b
                    └────────────▲─────────────┘          │ bit latches├►│ B          │
                                 │ en_r en_s sel_a sel_b  └─────▲──────┘ └────────────┘
-                                │                              │ ptr_a/b[6:0], clr_a/b, bits_a/b[6:0]
+                                │                              │ ptr_a/b[6:0], clr_a/b, bits_a/b[6:1], held_a/b
                    ┌────────────┴──────────────────────────────┴─────────────────────────┐
  clk 500 MHz ─────►│ sar_logic (SystemVerilog, sg13g2_stdcell)                            │──► dout[6:0], dvalid
  rst_n ───────────►│                                                                      │
@@ -21,9 +21,35 @@ biela-track is one channel of a time-interleaved SAR ADC on IHP SG13G2. It resol
 
 ## 1. Results
 
-The table below holds the specification's rows with the best figure found so far. Each figure names the run that made it and whether it comes from the schematic, the extracted layout or the model. Rows that are not met or not built stand in `signoff/pending`.
+The tables below hold the specification's rows with the best figure found so far. Each figure names the run that made it and whether it comes from the schematic, the extracted layout or the model. Rows that are not met or not built stand in `signoff/pending`, with the cells and faults not built yet.
 
-RESULTS_TABLE
+All figures are from the schematic with estimated wire loads; no layout is drawn yet, so none is extracted and none is from the model. The runs were made on 2026-12-20 with `signoff sim signoff/channel.toml BENCH --corner C` (one bench at one corner) or `signoff run signoff/channel.toml` (the whole configuration), from the sources in this repository.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | run | status |
+|---|---|---|---|---|---|---|---|
+| enob_typical | >= 5.5 bit at tt | 7.06 | | | | `signoff sim ... channel --corner tt` | met |
+| enob_corners | >= 5.0 bit | 7.06 | 5.31 | 6.78 | 6.83 | `signoff sim ... channel --corner C` | met on the schematic; to be held on the extracted core |
+| enob_stretch | >= 5.8 bit at tt (stretch) | 7.06 | | | | `signoff sim ... channel --corner tt` | met |
+| channel_power | <= 2.5 mW at tt | 1.93 | | | | `signoff sim ... channel --corner tt`: 1.10 mW analog plus 0.83 mW logic from OpenSTA on the synthesised netlist, without a clock tree | met |
+| follower_thd | <= -45 dBc | -66.7 | -54.8 | -64.6 | -65.3 | `signoff sim ... follower --corner C` | met |
+| comparator_delay | <= 0.9 ns | 0.454 | 1.007 | 0.813 | 0.343 | `signoff run`, comparator bench | missed at ss_cold, pending |
+| comparator_offset | sigma <= 4.0 mV, 50 samples at tt | 3.39 | | | | `signoff run`, offset bench with eleven halvings of the trim search (now eight) | met |
+| model_sndr | >= 34 dB | | | | | | not built, pending |
+| model_agreement | within 0.5 bit at tt | | | | | | not built, pending |
+| logic_code_errors | 0 | | | | | | not built, pending |
+| logic_reset_unknowns | 0 | | | | | | not built, pending |
+| logic_setup_slack, logic_hold_slack | >= 0 ns | | | | | | not built (no routed flow yet), pending |
+| logic_route_violations | 0 | | | | | | not built, pending |
+
+Rows of the project's own configuration, from the design review:
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | run | status |
+|---|---|---|---|---|---|---|---|
+| top_plate_open | <= 0.9 ns | 0.535 | 0.865 | 0.856 | 0.371 | `signoff sim ... phases --corner C` | met |
+| sink_headroom | >= 0.95 | 0.895 | 0.818 | 0.892 | 0.919 | `signoff sim ... follower --corner C` | missed, pending |
+| reference_error | <= 1.5 mV | 1.26 | 3.60 | 2.62 | 1.39 | `signoff sim ... channel --corner C` | missed at ss_cold and ss_hot, pending |
+
+The one-bit loop (`make loop`, schematic) stores the right bit for residues of plus and minus 3 mV and 30 mV at ss_hot and ss_cold, and does not set the next bit's latch; the top plates settle within 1.5 mV in 1.68 ns (ss_cold) and 1.72 ns (ss_hot) after the evaluation edge. The whole-channel transient took 8 min 20 s at ss_cold on one thread.
 
 ## 2. Set-up
 
@@ -75,5 +101,5 @@ The channel's ports are listed below.
 | vref | in | DAC reference, 0.47 V through 10 ohm |
 | clk | in | 500 MHz bit clock, 50% duty |
 | rst_n | in | active-low reset of the logic |
-| dout[6:0], dvalid | out | offset-binary code and its strobe, 125 MS/s |
+| dout[6:0], dvalid | out | offset-binary code and its strobe, 125 MS/s; dout is whole while dvalid is high (2 ns of every 8), and bits 6 to 1 move 3 ns after dvalid falls |
 | vdd, vss | supply | 1.08 to 1.32 V |
