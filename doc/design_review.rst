@@ -41,8 +41,9 @@ The findings are listed in the table below with their severity and fix.
        that a one-hot pointer selects, and the logic reads the seven latches
        once per conversion.
      - ``make loop`` (one-bit loop at ss_hot and ss_cold, residues of plus and
-       minus 3 mV and 30 mV). The channel bench at ss_hot. The flow's slack
-       rows are not built yet.
+       minus 3 mV and 30 mV): the right bit is stored in all four cases at
+       both corners (schematic). The channel bench at ss_hot. The flow's
+       slack rows are not built yet.
    * - R2
      - At tt, a full-scale tone near its zero crossing: with the sinks off at
        the sample edge, sel_a/sel_b set the sampling instant, and 30 ps of skew
@@ -86,9 +87,11 @@ The findings are listed in the table below with their severity and fix.
      - medium
      - The comparator's offset sigma target is 2.0 mV, and the larger input
        pair's capacitance is counted in k.
-     - The offset bench (comparator_offset, 50 samples). ``make
-       offset-yield`` runs 300 samples. The model's known-answer test is not
-       built yet.
+     - The offset bench (comparator_offset, 50 samples): 3.39 mV at tt
+       (``signoff run``, schematic), inside the 4.0 mV row but above the
+       2.0 mV target, so the risk stands until the model shows the A-B
+       difference. ``make offset-yield`` runs 300 samples. The model's
+       known-answer test is not built yet.
    * - R7
      - The clock alone of 40 flip-flops at 500 MHz is 0.95 mW at typical, so
        the logic was under-budgeted, and a synthesised netlist reads about

@@ -23,7 +23,7 @@ biela-track is one channel of a time-interleaved SAR ADC on IHP SG13G2. It resol
 
 The tables below hold the specification's rows with the best figure found so far. Each figure names the run that made it and whether it comes from the schematic, the extracted layout or the model. Rows that are not met or not built stand in `signoff/pending`, with the cells and faults not built yet.
 
-All figures are from the schematic with estimated wire loads; no layout is drawn yet, so none is extracted and none is from the model. The runs were made on 2026-12-20 with `signoff sim signoff/channel.toml BENCH --corner C` (one bench at one corner) or `signoff run signoff/channel.toml` (the whole configuration), from the sources in this repository.
+All figures are from the schematic with estimated wire loads; no layout is drawn yet, so none is extracted and none is from the model. The runs were made on 2026-12-20 with `signoff sim signoff/channel.toml BENCH --corner C` (one bench at one corner) or `signoff run signoff/channel.toml` (the whole configuration, in `.ci/run` on a clean clone), from the sources in this repository; the clean-clone run gave the same figures as the single-bench runs in the table.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | run | status |
 |---|---|---|---|---|---|---|---|
@@ -33,7 +33,7 @@ All figures are from the schematic with estimated wire loads; no layout is drawn
 | channel_power | <= 2.5 mW at tt | 1.93 | | | | `signoff sim ... channel --corner tt`: 1.10 mW analog plus 0.83 mW logic from OpenSTA on the synthesised netlist, without a clock tree | met |
 | follower_thd | <= -45 dBc | -66.7 | -54.8 | -64.6 | -65.3 | `signoff sim ... follower --corner C` | met |
 | comparator_delay | <= 0.9 ns | 0.454 | 1.007 | 0.813 | 0.343 | `signoff run`, comparator bench | missed at ss_cold, pending |
-| comparator_offset | sigma <= 4.0 mV, 50 samples at tt | 3.39 | | | | `signoff run`, offset bench with eleven halvings of the trim search (now eight) | met |
+| comparator_offset | sigma <= 4.0 mV, 50 samples at tt | 3.38 | | | | `signoff run`, offset bench | met |
 | model_sndr | >= 34 dB | | | | | | not built, pending |
 | model_agreement | within 0.5 bit at tt | | | | | | not built, pending |
 | logic_code_errors | 0 | | | | | | not built, pending |
@@ -60,7 +60,7 @@ Two commands cover normal use.
 | `make channel` | builds the netlists, the co-simulation library and the synthesised logic, then runs the whole channel at typical and prints ENOB, SNDR, SFDR and power (`CORNER=ss_cold` for another corner) |
 | `make check` | everything CI runs before sign-off: Verilator lint, netlists, co-simulation library, synthesis and the Tcl tests |
 
-`.ci/run` installs its packages, runs `make check` and then `signoff run signoff/channel.toml`, and prints `signoff/pending`.
+`.ci/run` installs its packages, runs `make check` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails unless every configuration ends SIGNOFF PASS or SIGNOFF OPEN. On 8 cores the whole run took 27 minutes, 25 of them in the sign-off's benches; on fewer cores it takes longer, as the benches run side by side.
 
 ## 3. Tools
 
