@@ -142,7 +142,8 @@ simulated with the comparator bench's cases at ss_cold:
 
 * Attempt 1, the cell as built: a first tail of 6 um and a main tail of 40 um
   that opens two inverters after clk, for a low-overdrive integration that
-  keeps the offset small (sigma 3.39 mV over 40 samples at tt, against 4.0).
+  keeps the offset small (sigma 3.38 mV over 50 samples at tt against 4.0,
+  from ``signoff run`` in ``.ci/run``).
   1.007 ns.
 * Attempt 2, the main tail opened by clk directly and the input fingers widened
   from 2.1 to 3.2 um: 0.888 ns, but the decision then came so close to the

@@ -87,7 +87,7 @@ The findings are listed in the table below with their severity and fix.
      - medium
      - The comparator's offset sigma target is 2.0 mV, and the larger input
        pair's capacitance is counted in k.
-     - The offset bench (comparator_offset, 50 samples): 3.39 mV at tt
+     - The offset bench (comparator_offset, 50 samples): 3.38 mV at tt
        (``signoff run``, schematic), inside the 4.0 mV row but above the
        2.0 mV target, so the risk stands until the model shows the A-B
        difference. ``make offset-yield`` runs 300 samples. The model's
