@@ -19,19 +19,19 @@ C {devices/opin.sym} 80 420 0 0 {name=p8 lab=dn}
 C {devices/opin.sym} 80 480 0 0 {name=p9 lab=q}
 C {devices/opin.sym} 80 540 0 0 {name=p10 lab=qb}
 T {ENABLE AND TAIL} 560 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MEP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MEP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l1 lab=en_b}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l2 lab=en}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l2 lab=en_l}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l4 lab=vdd}
-T {en inverter, settles within half a period} 560 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=MEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {enable inverter, drives the 40 um tail switch} 560 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 240 0 0 {name=MEN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {devices/lab_pin.sym} 620 210 0 1 {name=l5 lab=en_b}
-C {devices/lab_pin.sym} 580 240 0 0 {name=l6 lab=en}
+C {devices/lab_pin.sym} 580 240 0 0 {name=l6 lab=en_l}
 C {devices/lab_pin.sym} 620 270 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 620 240 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 0 0 0 {name=MTE l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -42,22 +42,14 @@ C {devices/lab_pin.sym} 1040 0 0 0 {name=l10 lab=en_b}
 C {devices/lab_pin.sym} 1080 -30 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 1080 0 0 1 {name=l12 lab=vdd}
 T {tail enable, wide so it drops little} 1020 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1520 0 0 0 {name=MTF l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 0 0 0 {name=MTM l=0.13u w=46u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=1.14p ps=13.36u pd=6.76u}
-C {devices/lab_pin.sym} 1540 30 0 1 {name=l13 lab=tail}
-C {devices/lab_pin.sym} 1500 0 0 0 {name=l14 lab=clk}
-C {devices/lab_pin.sym} 1540 -30 0 1 {name=l15 lab=tail_m}
-C {devices/lab_pin.sym} 1540 0 0 1 {name=l16 lab=vdd}
-T {first tail, limits overdrive while integrating} 1480 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 0 0 0 {name=MTM l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
+as=12.19p ad=8.74p ps=71.4u pd=47.7u}
 C {devices/lab_pin.sym} 2000 30 0 1 {name=l17 lab=tail}
-C {devices/lab_pin.sym} 1960 0 0 0 {name=l18 lab=clk_d}
+C {devices/lab_pin.sym} 1960 0 0 0 {name=l18 lab=clk}
 C {devices/lab_pin.sym} 2000 -30 0 1 {name=l19 lab=tail_m}
 C {devices/lab_pin.sym} 2000 0 0 1 {name=l20 lab=vdd}
-T {main tail, full latch current} 1940 60 0 0 0.2 0.2 {}
+T {tail clock switch} 1940 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 240 0 0 {name=MDP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -65,7 +57,7 @@ C {devices/lab_pin.sym} 1080 270 0 1 {name=l21 lab=clk_i}
 C {devices/lab_pin.sym} 1040 240 0 0 {name=l22 lab=clk}
 C {devices/lab_pin.sym} 1080 210 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 1080 240 0 1 {name=l24 lab=vdd}
-T {main tail delay} 1020 300 0 0 0.2 0.2 {}
+T {local clk inverter} 1020 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 480 0 0 {name=MDN1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
@@ -73,27 +65,72 @@ C {devices/lab_pin.sym} 1080 450 0 1 {name=l25 lab=clk_i}
 C {devices/lab_pin.sym} 1040 480 0 0 {name=l26 lab=clk}
 C {devices/lab_pin.sym} 1080 510 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 1080 480 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1520 240 0 0 {name=MDP2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {The tail switch opens on the falling clk edge. Input fingers of L 0.2 um
+keep the offset sigma near 3 mV with this short integration.
+No finger is narrower than 0.6 um, the narrowest that the device generator
+of the kit draws free of contact spacing errors. Weak devices take a
+longer L instead.} 560 730 0 0 0.25 0.25 {}
+T {ENABLE LATCH} 560 900 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1280 0 0 {name=MLNI l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
-C {devices/lab_pin.sym} 1540 270 0 1 {name=l29 lab=clk_d}
-C {devices/lab_pin.sym} 1500 240 0 0 {name=l30 lab=clk_i}
-C {devices/lab_pin.sym} 1540 210 0 1 {name=l31 lab=vdd}
-C {devices/lab_pin.sym} 1540 240 0 1 {name=l32 lab=vdd}
-T {fast turn-off of main tail} 1480 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1520 480 0 0 {name=MDN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {devices/lab_pin.sym} 620 1250 0 1 {name=l1000 lab=en_m}
+C {devices/lab_pin.sym} 580 1280 0 0 {name=l1001 lab=clk}
+C {devices/lab_pin.sym} 620 1310 0 1 {name=l1002 lab=en}
+C {devices/lab_pin.sym} 620 1280 0 1 {name=l1003 lab=vss}
+T {input gate, open while clk is high} 560 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1040 0 0 {name=MLPI l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {devices/lab_pin.sym} 1540 450 0 1 {name=l33 lab=clk_d}
-C {devices/lab_pin.sym} 1500 480 0 0 {name=l34 lab=clk_i}
-C {devices/lab_pin.sym} 1540 510 0 1 {name=l35 lab=vss}
-C {devices/lab_pin.sym} 1540 480 0 1 {name=l36 lab=vss}
-T {slow turn-on of main tail} 1480 540 0 0 0.2 0.2 {}
-T {The main tail turns on two gate delays after clk falls. Until then the
-first tail alone feeds the input pair, which integrates at low overdrive
-at tt and so keeps the latch offset small.} 560 730 0 0 0.25 0.25 {}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {devices/lab_pin.sym} 620 1070 0 1 {name=l1004 lab=en_m}
+C {devices/lab_pin.sym} 580 1040 0 0 {name=l1005 lab=clk_i}
+C {devices/lab_pin.sym} 620 1010 0 1 {name=l1006 lab=en}
+C {devices/lab_pin.sym} 620 1040 0 1 {name=l1007 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1040 0 0 {name=MLPA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {devices/lab_pin.sym} 920 1070 0 1 {name=l1008 lab=en_x}
+C {devices/lab_pin.sym} 880 1040 0 0 {name=l1009 lab=en_m}
+C {devices/lab_pin.sym} 920 1010 0 1 {name=l1010 lab=vdd}
+C {devices/lab_pin.sym} 920 1040 0 1 {name=l1011 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1280 0 0 {name=MLNA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {devices/lab_pin.sym} 920 1250 0 1 {name=l1012 lab=en_x}
+C {devices/lab_pin.sym} 880 1280 0 0 {name=l1013 lab=en_m}
+C {devices/lab_pin.sym} 920 1310 0 1 {name=l1014 lab=vss}
+C {devices/lab_pin.sym} 920 1280 0 1 {name=l1015 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1040 0 0 {name=MLPB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {devices/lab_pin.sym} 1220 1070 0 1 {name=l1016 lab=en_l}
+C {devices/lab_pin.sym} 1180 1040 0 0 {name=l1017 lab=en_x}
+C {devices/lab_pin.sym} 1220 1010 0 1 {name=l1018 lab=vdd}
+C {devices/lab_pin.sym} 1220 1040 0 1 {name=l1019 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1280 0 0 {name=MLNB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {devices/lab_pin.sym} 1220 1250 0 1 {name=l1020 lab=en_l}
+C {devices/lab_pin.sym} 1180 1280 0 0 {name=l1021 lab=en_x}
+C {devices/lab_pin.sym} 1220 1310 0 1 {name=l1022 lab=vss}
+C {devices/lab_pin.sym} 1220 1280 0 1 {name=l1023 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1040 0 0 {name=MLPF l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {devices/lab_pin.sym} 1520 1070 0 1 {name=l1024 lab=en_m}
+C {devices/lab_pin.sym} 1480 1040 0 0 {name=l1025 lab=clk}
+C {devices/lab_pin.sym} 1520 1010 0 1 {name=l1026 lab=en_l}
+C {devices/lab_pin.sym} 1520 1040 0 1 {name=l1027 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1280 0 0 {name=MLNF l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
+C {devices/lab_pin.sym} 1520 1250 0 1 {name=l1028 lab=en_m}
+C {devices/lab_pin.sym} 1480 1280 0 0 {name=l1029 lab=clk_i}
+C {devices/lab_pin.sym} 1520 1310 0 1 {name=l1030 lab=en_l}
+C {devices/lab_pin.sym} 1520 1280 0 1 {name=l1031 lab=vss}
+T {feedback gate, closed while clk is low} 1460 1340 0 0 0.2 0.2 {}
 T {INPUT PAIR} 2760 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MIP1 l=0.15u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MIP1 l=0.2u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.4778p ad=0.399p ps=3.08u pd=2.48u}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=l37 lab=xp}
@@ -101,105 +138,105 @@ C {devices/lab_pin.sym} 2780 0 0 0 {name=l38 lab=inp}
 C {devices/lab_pin.sym} 2820 -30 0 1 {name=l39 lab=tail}
 C {devices/lab_pin.sym} 2820 0 0 1 {name=l40 lab=vdd}
 T {input finger, 8 per side for offset} 2760 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 240 0 0 {name=MIN1 l=0.15u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 240 0 0 {name=MIN1 l=0.2u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.4778p ad=0.399p ps=3.08u pd=2.48u}
 C {devices/lab_pin.sym} 2820 270 0 1 {name=l41 lab=xn}
 C {devices/lab_pin.sym} 2780 240 0 0 {name=l42 lab=inn}
 C {devices/lab_pin.sym} 2820 210 0 1 {name=l43 lab=tail}
 C {devices/lab_pin.sym} 2820 240 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 0 0 0 {name=MIP2 l=0.15u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 0 0 0 {name=MIP2 l=0.2u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.4778p ad=0.399p ps=3.08u pd=2.48u}
 C {devices/lab_pin.sym} 3120 30 0 1 {name=l45 lab=xp}
 C {devices/lab_pin.sym} 3080 0 0 0 {name=l46 lab=inp}
 C {devices/lab_pin.sym} 3120 -30 0 1 {name=l47 lab=tail}
 C {devices/lab_pin.sym} 3120 0 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 240 0 0 {name=MIN2 l=0.15u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 240 0 0 {name=MIN2 l=0.2u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.4778p ad=0.399p ps=3.08u pd=2.48u}
 C {devices/lab_pin.sym} 3120 270 0 1 {name=l49 lab=xn}
 C {devices/lab_pin.sym} 3080 240 0 0 {name=l50 lab=inn}
 C {devices/lab_pin.sym} 3120 210 0 1 {name=l51 lab=tail}
 C {devices/lab_pin.sym} 3120 240 0 1 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 0 0 0 {name=MIP3 l=0.15u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 0 0 0 {name=MIP3 l=0.2u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.4778p ad=0.399p ps=3.08u pd=2.48u}
 C {devices/lab_pin.sym} 3420 30 0 1 {name=l53 lab=xp}
 C {devices/lab_pin.sym} 3380 0 0 0 {name=l54 lab=inp}
 C {devices/lab_pin.sym} 3420 -30 0 1 {name=l55 lab=tail}
 C {devices/lab_pin.sym} 3420 0 0 1 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 240 0 0 {name=MIN3 l=0.15u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 240 0 0 {name=MIN3 l=0.2u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.4778p ad=0.399p ps=3.08u pd=2.48u}
 C {devices/lab_pin.sym} 3420 270 0 1 {name=l57 lab=xn}
 C {devices/lab_pin.sym} 3380 240 0 0 {name=l58 lab=inn}
 C {devices/lab_pin.sym} 3420 210 0 1 {name=l59 lab=tail}
 C {devices/lab_pin.sym} 3420 240 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 0 0 0 {name=MIP4 l=0.15u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 0 0 0 {name=MIP4 l=0.2u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.4778p ad=0.399p ps=3.08u pd=2.48u}
 C {devices/lab_pin.sym} 3720 30 0 1 {name=l61 lab=xp}
 C {devices/lab_pin.sym} 3680 0 0 0 {name=l62 lab=inp}
 C {devices/lab_pin.sym} 3720 -30 0 1 {name=l63 lab=tail}
 C {devices/lab_pin.sym} 3720 0 0 1 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 240 0 0 {name=MIN4 l=0.15u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 240 0 0 {name=MIN4 l=0.2u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.4778p ad=0.399p ps=3.08u pd=2.48u}
 C {devices/lab_pin.sym} 3720 270 0 1 {name=l65 lab=xn}
 C {devices/lab_pin.sym} 3680 240 0 0 {name=l66 lab=inn}
 C {devices/lab_pin.sym} 3720 210 0 1 {name=l67 lab=tail}
 C {devices/lab_pin.sym} 3720 240 0 1 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=MIP5 l=0.15u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=MIP5 l=0.2u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.4778p ad=0.399p ps=3.08u pd=2.48u}
 C {devices/lab_pin.sym} 4020 30 0 1 {name=l69 lab=xp}
 C {devices/lab_pin.sym} 3980 0 0 0 {name=l70 lab=inp}
 C {devices/lab_pin.sym} 4020 -30 0 1 {name=l71 lab=tail}
 C {devices/lab_pin.sym} 4020 0 0 1 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 240 0 0 {name=MIN5 l=0.15u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 240 0 0 {name=MIN5 l=0.2u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.4778p ad=0.399p ps=3.08u pd=2.48u}
 C {devices/lab_pin.sym} 4020 270 0 1 {name=l73 lab=xn}
 C {devices/lab_pin.sym} 3980 240 0 0 {name=l74 lab=inn}
 C {devices/lab_pin.sym} 4020 210 0 1 {name=l75 lab=tail}
 C {devices/lab_pin.sym} 4020 240 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4300 0 0 0 {name=MIP6 l=0.15u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 0 0 0 {name=MIP6 l=0.2u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.4778p ad=0.399p ps=3.08u pd=2.48u}
 C {devices/lab_pin.sym} 4320 30 0 1 {name=l77 lab=xp}
 C {devices/lab_pin.sym} 4280 0 0 0 {name=l78 lab=inp}
 C {devices/lab_pin.sym} 4320 -30 0 1 {name=l79 lab=tail}
 C {devices/lab_pin.sym} 4320 0 0 1 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4300 240 0 0 {name=MIN6 l=0.15u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 240 0 0 {name=MIN6 l=0.2u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.4778p ad=0.399p ps=3.08u pd=2.48u}
 C {devices/lab_pin.sym} 4320 270 0 1 {name=l81 lab=xn}
 C {devices/lab_pin.sym} 4280 240 0 0 {name=l82 lab=inn}
 C {devices/lab_pin.sym} 4320 210 0 1 {name=l83 lab=tail}
 C {devices/lab_pin.sym} 4320 240 0 1 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 0 0 0 {name=MIP7 l=0.15u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 0 0 0 {name=MIP7 l=0.2u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.4778p ad=0.399p ps=3.08u pd=2.48u}
 C {devices/lab_pin.sym} 4620 30 0 1 {name=l85 lab=xp}
 C {devices/lab_pin.sym} 4580 0 0 0 {name=l86 lab=inp}
 C {devices/lab_pin.sym} 4620 -30 0 1 {name=l87 lab=tail}
 C {devices/lab_pin.sym} 4620 0 0 1 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 240 0 0 {name=MIN7 l=0.15u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 240 0 0 {name=MIN7 l=0.2u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.4778p ad=0.399p ps=3.08u pd=2.48u}
 C {devices/lab_pin.sym} 4620 270 0 1 {name=l89 lab=xn}
 C {devices/lab_pin.sym} 4580 240 0 0 {name=l90 lab=inn}
 C {devices/lab_pin.sym} 4620 210 0 1 {name=l91 lab=tail}
 C {devices/lab_pin.sym} 4620 240 0 1 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 0 0 0 {name=MIP8 l=0.15u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 0 0 0 {name=MIP8 l=0.2u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.4778p ad=0.399p ps=3.08u pd=2.48u}
 C {devices/lab_pin.sym} 4920 30 0 1 {name=l93 lab=xp}
 C {devices/lab_pin.sym} 4880 0 0 0 {name=l94 lab=inp}
 C {devices/lab_pin.sym} 4920 -30 0 1 {name=l95 lab=tail}
 C {devices/lab_pin.sym} 4920 0 0 1 {name=l96 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 240 0 0 {name=MIN8 l=0.15u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 240 0 0 {name=MIN8 l=0.2u w=2.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.4778p ad=0.399p ps=3.08u pd=2.48u}
 C {devices/lab_pin.sym} 4920 270 0 1 {name=l97 lab=xn}
@@ -267,92 +304,92 @@ C {devices/lab_pin.sym} 4920 850 0 1 {name=l129 lab=outp}
 C {devices/lab_pin.sym} 4880 820 0 0 {name=l130 lab=outn}
 C {devices/lab_pin.sym} 4920 790 0 1 {name=l131 lab=xn}
 C {devices/lab_pin.sym} 4920 820 0 1 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1060 0 0 {name=MCNN1 l=0.25u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1060 0 0 {name=MCNN1 l=0.25u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.238p ad=0.133p ps=2.08u pd=1.08u}
+as=0.476p ad=0.266p ps=3.48u pd=1.78u}
 C {devices/lab_pin.sym} 2820 1030 0 1 {name=l133 lab=outn}
 C {devices/lab_pin.sym} 2780 1060 0 0 {name=l134 lab=outp}
 C {devices/lab_pin.sym} 2820 1090 0 1 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 2820 1060 0 1 {name=l136 lab=vss}
 T {latch NMOS, L 0.25 um for low Vt at ss_cold} 2760 1120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1060 0 0 {name=MCNP1 l=0.25u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1060 0 0 {name=MCNP1 l=0.25u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.238p ad=0.133p ps=2.08u pd=1.08u}
+as=0.476p ad=0.266p ps=3.48u pd=1.78u}
 C {devices/lab_pin.sym} 3420 1030 0 1 {name=l137 lab=outp}
 C {devices/lab_pin.sym} 3380 1060 0 0 {name=l138 lab=outn}
 C {devices/lab_pin.sym} 3420 1090 0 1 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 3420 1060 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 1060 0 0 {name=MCNN2 l=0.25u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 1060 0 0 {name=MCNN2 l=0.25u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.238p ad=0.133p ps=2.08u pd=1.08u}
+as=0.476p ad=0.266p ps=3.48u pd=1.78u}
 C {devices/lab_pin.sym} 3120 1030 0 1 {name=l141 lab=outn}
 C {devices/lab_pin.sym} 3080 1060 0 0 {name=l142 lab=outp}
 C {devices/lab_pin.sym} 3120 1090 0 1 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 3120 1060 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1060 0 0 {name=MCNP2 l=0.25u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1060 0 0 {name=MCNP2 l=0.25u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.238p ad=0.133p ps=2.08u pd=1.08u}
+as=0.476p ad=0.266p ps=3.48u pd=1.78u}
 C {devices/lab_pin.sym} 3720 1030 0 1 {name=l145 lab=outp}
 C {devices/lab_pin.sym} 3680 1060 0 0 {name=l146 lab=outn}
 C {devices/lab_pin.sym} 3720 1090 0 1 {name=l147 lab=vss}
 C {devices/lab_pin.sym} 3720 1060 0 1 {name=l148 lab=vss}
 T {outp rises when inp is above inn (outp sits on the xn side).} 2760 1310 0 0 0.25 0.25 {}
 T {RESET} 2760 1360 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1500 0 0 {name=MRXP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1500 0 0 {name=MRXP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 2820 1470 0 1 {name=l149 lab=xp}
 C {devices/lab_pin.sym} 2780 1500 0 0 {name=l150 lab=clk}
 C {devices/lab_pin.sym} 2820 1530 0 1 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 2820 1500 0 1 {name=l152 lab=vss}
 T {reset, clears within the high phase} 2760 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 1500 0 0 {name=MRXN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 1500 0 0 {name=MRXN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 3120 1470 0 1 {name=l153 lab=xn}
 C {devices/lab_pin.sym} 3080 1500 0 0 {name=l154 lab=clk}
 C {devices/lab_pin.sym} 3120 1530 0 1 {name=l155 lab=vss}
 C {devices/lab_pin.sym} 3120 1500 0 1 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1500 0 0 {name=MROP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1500 0 0 {name=MROP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 3420 1470 0 1 {name=l157 lab=outp}
 C {devices/lab_pin.sym} 3380 1500 0 0 {name=l158 lab=clk}
 C {devices/lab_pin.sym} 3420 1530 0 1 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 3420 1500 0 1 {name=l160 lab=vss}
 T {reset} 3360 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1500 0 0 {name=MRON l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1500 0 0 {name=MRON l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 3720 1470 0 1 {name=l161 lab=outn}
 C {devices/lab_pin.sym} 3680 1500 0 0 {name=l162 lab=clk}
 C {devices/lab_pin.sym} 3720 1530 0 1 {name=l163 lab=vss}
 C {devices/lab_pin.sym} 3720 1500 0 1 {name=l164 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1500 0 0 {name=MDOP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1500 0 0 {name=MDOP l=0.52u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 4020 1470 0 1 {name=l165 lab=outp}
 C {devices/lab_pin.sym} 3980 1500 0 0 {name=l166 lab=en_b}
 C {devices/lab_pin.sym} 4020 1530 0 1 {name=l167 lab=vss}
 C {devices/lab_pin.sym} 4020 1500 0 1 {name=l168 lab=vss}
-T {held low while disabled, minimum} 3960 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4300 1500 0 0 {name=MDON l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {held low while disabled, L 0.52 um for little load} 3960 1560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 1500 0 0 {name=MDON l=0.52u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 4320 1470 0 1 {name=l169 lab=outn}
 C {devices/lab_pin.sym} 4280 1500 0 0 {name=l170 lab=en_b}
 C {devices/lab_pin.sym} 4320 1530 0 1 {name=l171 lab=vss}
 C {devices/lab_pin.sym} 4320 1500 0 1 {name=l172 lab=vss}
 T {DECISION GATING, dp} 6360 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6400 0 0 0 {name=MAPP l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 6400 0 0 0 {name=MAPP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.068p ad=0.068p ps=1.08u pd=1.08u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 6420 30 0 1 {name=l173 lab=outp_b}
 C {devices/lab_pin.sym} 6380 0 0 0 {name=l174 lab=outp}
 C {devices/lab_pin.sym} 6420 -30 0 1 {name=l175 lab=vdd}
 C {devices/lab_pin.sym} 6420 0 0 1 {name=l176 lab=vdd}
 T {first detector, low threshold} 6360 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6400 240 0 0 {name=MANP l=0.2u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 6400 240 0 0 {name=MANP l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.476p ad=0.476p ps=3.48u pd=3.48u}
 C {devices/lab_pin.sym} 6420 210 0 1 {name=l177 lab=outp_b}
@@ -375,42 +412,28 @@ C {devices/lab_pin.sym} 6780 0 0 0 {name=l186 lab=outp_b}
 C {devices/lab_pin.sym} 6820 -30 0 1 {name=l187 lab=vdd}
 C {devices/lab_pin.sym} 6820 0 0 1 {name=l188 lab=vdd}
 T {second detector} 6760 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6800 240 0 0 {name=MHNP l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 6800 240 0 0 {name=MHNP l=0.31u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.085p ad=0.085p ps=1.18u pd=1.18u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 6820 210 0 1 {name=l189 lab=outp_d}
 C {devices/lab_pin.sym} 6780 240 0 0 {name=l190 lab=outp_b}
 C {devices/lab_pin.sym} 6820 270 0 1 {name=l191 lab=vss}
 C {devices/lab_pin.sym} 6820 240 0 1 {name=l192 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7200 0 0 0 {name=MGPPA l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 7200 0 0 0 {name=MBIP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.085p ad=0.085p ps=1.18u pd=1.18u}
-C {devices/lab_pin.sym} 7220 30 0 1 {name=l193 lab=dp_b}
-C {devices/lab_pin.sym} 7180 0 0 0 {name=l194 lab=outp_d}
-C {devices/lab_pin.sym} 7220 -30 0 1 {name=l195 lab=vdd}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+C {devices/lab_pin.sym} 7220 30 0 1 {name=l193 lab=dp_t}
+C {devices/lab_pin.sym} 7180 0 0 0 {name=l194 lab=outn_d}
+C {devices/lab_pin.sym} 7220 -30 0 1 {name=l195 lab=dp_s}
 C {devices/lab_pin.sym} 7220 0 0 1 {name=l196 lab=vdd}
-T {decision NAND, 2 um stack} 7160 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7600 0 0 0 {name=MGPPB l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {inhibit by the other side} 7160 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 240 0 0 {name=MBJP l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.085p ad=0.085p ps=1.18u pd=1.18u}
-C {devices/lab_pin.sym} 7620 30 0 1 {name=l197 lab=dp_b}
-C {devices/lab_pin.sym} 7580 0 0 0 {name=l198 lab=outn_b}
-C {devices/lab_pin.sym} 7620 -30 0 1 {name=l199 lab=vdd}
-C {devices/lab_pin.sym} 7620 0 0 1 {name=l200 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7200 240 0 0 {name=MGNPA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 7220 210 0 1 {name=l201 lab=dp_b}
-C {devices/lab_pin.sym} 7180 240 0 0 {name=l202 lab=outp_d}
-C {devices/lab_pin.sym} 7220 270 0 1 {name=l203 lab=dp_m}
+as=0.238p ad=0.238p ps=2.08u pd=2.08u}
+C {devices/lab_pin.sym} 7220 210 0 1 {name=l201 lab=dp}
+C {devices/lab_pin.sym} 7180 240 0 0 {name=l202 lab=outn_d}
+C {devices/lab_pin.sym} 7220 270 0 1 {name=l203 lab=vss}
 C {devices/lab_pin.sym} 7220 240 0 1 {name=l204 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7600 240 0 0 {name=MGNPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 7620 210 0 1 {name=l205 lab=dp_m}
-C {devices/lab_pin.sym} 7580 240 0 0 {name=l206 lab=outn_b}
-C {devices/lab_pin.sym} 7620 270 0 1 {name=l207 lab=vss}
-C {devices/lab_pin.sym} 7620 240 0 1 {name=l208 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8000 0 0 0 {name=MBQP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
@@ -418,19 +441,19 @@ C {devices/lab_pin.sym} 8020 30 0 1 {name=l209 lab=dp_s}
 C {devices/lab_pin.sym} 7980 0 0 0 {name=l210 lab=clk}
 C {devices/lab_pin.sym} 8020 -30 0 1 {name=l211 lab=vdd}
 C {devices/lab_pin.sym} 8020 0 0 1 {name=l212 lab=vdd}
-T {output NOR, 6 um pull-up into cdac load} 7960 60 0 0 0.2 0.2 {}
+T {output NOR3, 6 um stack into cdac load} 7960 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8400 0 0 0 {name=MBPP l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {devices/lab_pin.sym} 8420 30 0 1 {name=l213 lab=dp}
-C {devices/lab_pin.sym} 8380 0 0 0 {name=l214 lab=dp_b}
-C {devices/lab_pin.sym} 8420 -30 0 1 {name=l215 lab=dp_s}
+C {devices/lab_pin.sym} 8380 0 0 0 {name=l214 lab=outp_b}
+C {devices/lab_pin.sym} 8420 -30 0 1 {name=l215 lab=dp_t}
 C {devices/lab_pin.sym} 8420 0 0 1 {name=l216 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8000 240 0 0 {name=MBNP l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.238p ad=0.238p ps=2.08u pd=2.08u}
 C {devices/lab_pin.sym} 8020 210 0 1 {name=l217 lab=dp}
-C {devices/lab_pin.sym} 7980 240 0 0 {name=l218 lab=dp_b}
+C {devices/lab_pin.sym} 7980 240 0 0 {name=l218 lab=outp_b}
 C {devices/lab_pin.sym} 8020 270 0 1 {name=l219 lab=vss}
 C {devices/lab_pin.sym} 8020 240 0 1 {name=l220 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8400 240 0 0 {name=MBCP l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -441,19 +464,20 @@ C {devices/lab_pin.sym} 8380 240 0 0 {name=l222 lab=clk}
 C {devices/lab_pin.sym} 8420 270 0 1 {name=l223 lab=vss}
 C {devices/lab_pin.sym} 8420 240 0 1 {name=l224 lab=vss}
 T {clk pulls the decision low} 8360 300 0 0 0.2 0.2 {}
-T {dp needs outp above and outn below the first detector threshold, and
-dn the reverse, so dp and dn are never high together, not even from
-a metastable latch. clk pulls both low one gate after its rising edge.} 6360 490 0 0 0.25 0.25 {}
+T {dp needs outp above the detector threshold and outn_d low, and dn the
+reverse. Both detectors could fire together only if the common-mode
+plateau of the latch reached their threshold, which it stays below at
+every corner. clk pulls both outputs low one gate after its rising edge.} 6360 490 0 0 0.25 0.25 {}
 T {DECISION GATING, dn} 6360 680 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6400 820 0 0 {name=MAPN l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 6400 820 0 0 {name=MAPN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.068p ad=0.068p ps=1.08u pd=1.08u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 6420 850 0 1 {name=l225 lab=outn_b}
 C {devices/lab_pin.sym} 6380 820 0 0 {name=l226 lab=outn}
 C {devices/lab_pin.sym} 6420 790 0 1 {name=l227 lab=vdd}
 C {devices/lab_pin.sym} 6420 820 0 1 {name=l228 lab=vdd}
 T {first detector, low threshold} 6360 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6400 1060 0 0 {name=MANN l=0.2u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 6400 1060 0 0 {name=MANN l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.476p ad=0.476p ps=3.48u pd=3.48u}
 C {devices/lab_pin.sym} 6420 1030 0 1 {name=l229 lab=outn_b}
@@ -476,42 +500,28 @@ C {devices/lab_pin.sym} 6780 820 0 0 {name=l238 lab=outn_b}
 C {devices/lab_pin.sym} 6820 790 0 1 {name=l239 lab=vdd}
 C {devices/lab_pin.sym} 6820 820 0 1 {name=l240 lab=vdd}
 T {second detector} 6760 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6800 1060 0 0 {name=MHNN l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 6800 1060 0 0 {name=MHNN l=0.31u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.085p ad=0.085p ps=1.18u pd=1.18u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 6820 1030 0 1 {name=l241 lab=outn_d}
 C {devices/lab_pin.sym} 6780 1060 0 0 {name=l242 lab=outn_b}
 C {devices/lab_pin.sym} 6820 1090 0 1 {name=l243 lab=vss}
 C {devices/lab_pin.sym} 6820 1060 0 1 {name=l244 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7200 820 0 0 {name=MGPNA l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 7200 820 0 0 {name=MBIN l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.085p ad=0.085p ps=1.18u pd=1.18u}
-C {devices/lab_pin.sym} 7220 850 0 1 {name=l245 lab=dn_b}
-C {devices/lab_pin.sym} 7180 820 0 0 {name=l246 lab=outn_d}
-C {devices/lab_pin.sym} 7220 790 0 1 {name=l247 lab=vdd}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+C {devices/lab_pin.sym} 7220 850 0 1 {name=l245 lab=dn_t}
+C {devices/lab_pin.sym} 7180 820 0 0 {name=l246 lab=outp_d}
+C {devices/lab_pin.sym} 7220 790 0 1 {name=l247 lab=dn_s}
 C {devices/lab_pin.sym} 7220 820 0 1 {name=l248 lab=vdd}
-T {decision NAND, 2 um stack} 7160 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7600 820 0 0 {name=MGPNB l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {inhibit by the other side} 7160 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 1060 0 0 {name=MBJN l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.085p ad=0.085p ps=1.18u pd=1.18u}
-C {devices/lab_pin.sym} 7620 850 0 1 {name=l249 lab=dn_b}
-C {devices/lab_pin.sym} 7580 820 0 0 {name=l250 lab=outp_b}
-C {devices/lab_pin.sym} 7620 790 0 1 {name=l251 lab=vdd}
-C {devices/lab_pin.sym} 7620 820 0 1 {name=l252 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7200 1060 0 0 {name=MGNNA l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 7220 1030 0 1 {name=l253 lab=dn_b}
-C {devices/lab_pin.sym} 7180 1060 0 0 {name=l254 lab=outn_d}
-C {devices/lab_pin.sym} 7220 1090 0 1 {name=l255 lab=dn_m}
+as=0.238p ad=0.238p ps=2.08u pd=2.08u}
+C {devices/lab_pin.sym} 7220 1030 0 1 {name=l253 lab=dn}
+C {devices/lab_pin.sym} 7180 1060 0 0 {name=l254 lab=outp_d}
+C {devices/lab_pin.sym} 7220 1090 0 1 {name=l255 lab=vss}
 C {devices/lab_pin.sym} 7220 1060 0 1 {name=l256 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7600 1060 0 0 {name=MGNNB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 7620 1030 0 1 {name=l257 lab=dn_m}
-C {devices/lab_pin.sym} 7580 1060 0 0 {name=l258 lab=outp_b}
-C {devices/lab_pin.sym} 7620 1090 0 1 {name=l259 lab=vss}
-C {devices/lab_pin.sym} 7620 1060 0 1 {name=l260 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8000 820 0 0 {name=MBQN l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
@@ -519,19 +529,19 @@ C {devices/lab_pin.sym} 8020 850 0 1 {name=l261 lab=dn_s}
 C {devices/lab_pin.sym} 7980 820 0 0 {name=l262 lab=clk}
 C {devices/lab_pin.sym} 8020 790 0 1 {name=l263 lab=vdd}
 C {devices/lab_pin.sym} 8020 820 0 1 {name=l264 lab=vdd}
-T {output NOR, 6 um pull-up into cdac load} 7960 880 0 0 0.2 0.2 {}
+T {output NOR3, 6 um stack into cdac load} 7960 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 8400 820 0 0 {name=MBPN l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {devices/lab_pin.sym} 8420 850 0 1 {name=l265 lab=dn}
-C {devices/lab_pin.sym} 8380 820 0 0 {name=l266 lab=dn_b}
-C {devices/lab_pin.sym} 8420 790 0 1 {name=l267 lab=dn_s}
+C {devices/lab_pin.sym} 8380 820 0 0 {name=l266 lab=outn_b}
+C {devices/lab_pin.sym} 8420 790 0 1 {name=l267 lab=dn_t}
 C {devices/lab_pin.sym} 8420 820 0 1 {name=l268 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8000 1060 0 0 {name=MBNN l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.238p ad=0.238p ps=2.08u pd=2.08u}
 C {devices/lab_pin.sym} 8020 1030 0 1 {name=l269 lab=dn}
-C {devices/lab_pin.sym} 7980 1060 0 0 {name=l270 lab=dn_b}
+C {devices/lab_pin.sym} 7980 1060 0 0 {name=l270 lab=outn_b}
 C {devices/lab_pin.sym} 8020 1090 0 1 {name=l271 lab=vss}
 C {devices/lab_pin.sym} 8020 1060 0 1 {name=l272 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 8400 1060 0 0 {name=MBCN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -566,9 +576,9 @@ C {devices/lab_pin.sym} 6380 1800 0 0 {name=l286 lab=dn}
 C {devices/lab_pin.sym} 6420 1830 0 1 {name=l287 lab=vss}
 C {devices/lab_pin.sym} 6420 1800 0 1 {name=l288 lab=vss}
 T {strong set and reset for short pulses} 6360 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6800 1800 0 0 {name=MSNB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 6800 1800 0 0 {name=MSNB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 6820 1770 0 1 {name=l289 lab=q}
 C {devices/lab_pin.sym} 6780 1800 0 0 {name=l290 lab=qb}
 C {devices/lab_pin.sym} 6820 1830 0 1 {name=l291 lab=vss}
@@ -594,9 +604,9 @@ C {devices/lab_pin.sym} 7220 1770 0 1 {name=l301 lab=qb}
 C {devices/lab_pin.sym} 7180 1800 0 0 {name=l302 lab=dp}
 C {devices/lab_pin.sym} 7220 1830 0 1 {name=l303 lab=vss}
 C {devices/lab_pin.sym} 7220 1800 0 1 {name=l304 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7600 1800 0 0 {name=MSND l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 1800 0 0 {name=MSND l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {devices/lab_pin.sym} 7620 1770 0 1 {name=l305 lab=qb}
 C {devices/lab_pin.sym} 7580 1800 0 0 {name=l306 lab=q}
 C {devices/lab_pin.sym} 7620 1830 0 1 {name=l307 lab=vss}
@@ -608,9 +618,6 @@ C {devices/lab_pin.sym} 600 1530 0 1 {name=l310 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 940 1500 0 0 {name=CW2 model=cparasitic C=0.5f spiceprefix=X}
 C {devices/lab_pin.sym} 940 1470 0 1 {name=l311 lab=clk_i}
 C {devices/lab_pin.sym} 940 1530 0 1 {name=l312 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 1500 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1280 1470 0 1 {name=l313 lab=clk_d}
-C {devices/lab_pin.sym} 1280 1530 0 1 {name=l314 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1620 1500 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1470 0 1 {name=l315 lab=en_b}
 C {devices/lab_pin.sym} 1620 1530 0 1 {name=l316 lab=vss}
@@ -645,10 +652,10 @@ C {sg13g2_pr/cap_cpara.sym} 1620 1900 0 0 {name=CW14 model=cparasitic C=0.5f spi
 C {devices/lab_pin.sym} 1620 1870 0 1 {name=l335 lab=outn_d}
 C {devices/lab_pin.sym} 1620 1930 0 1 {name=l336 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1960 1900 0 0 {name=CW15 model=cparasitic C=0.5f spiceprefix=X}
-C {devices/lab_pin.sym} 1960 1870 0 1 {name=l337 lab=dp_b}
+C {devices/lab_pin.sym} 1960 1870 0 1 {name=l337 lab=dp_t}
 C {devices/lab_pin.sym} 1960 1930 0 1 {name=l338 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 2100 0 0 {name=CW16 model=cparasitic C=0.5f spiceprefix=X}
-C {devices/lab_pin.sym} 600 2070 0 1 {name=l339 lab=dn_b}
+C {devices/lab_pin.sym} 600 2070 0 1 {name=l339 lab=dn_t}
 C {devices/lab_pin.sym} 600 2130 0 1 {name=l340 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 940 2100 0 0 {name=CW17 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 940 2070 0 1 {name=l341 lab=dp}
