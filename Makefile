@@ -17,12 +17,16 @@ RTL      := rtl/sar_logic.sv
 COSIM    := build/cosim/sar_cosim.so
 SYNTH    := build/synth/sar_logic.v
 
+LAYOUTS  := build/layout/comparator.gds
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+JOBS     ?= 2
+
 SIM       = signoff sim $(CONFIG)
 
-.PHONY: all netlists cosim lint synth test check clean
+.PHONY: all netlists cosim lint synth test check clean layout
 .PHONY: channel follower comparator offset phases loop follower-skew offset-yield
 
-all: netlists cosim synth
+all: netlists cosim synth layout
 
 # ------------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -34,6 +38,20 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Drawn cells from Magic
+# ------------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+# Magic leaves the previous GDS in place when a script stops on an error, so
+# the old file is removed first and a missing one fails the rule.
+build/layout/comparator.gds: layout/comparator.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/comparator.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/comparator.log; echo "magic wrote no $@"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Logic: lint, co-simulation library, synthesis
@@ -87,9 +105,10 @@ loop: netlists
 follower-skew: netlists
 	$(SIM) follower_skew --corner tt
 
-# Yield of the A-B offset difference over 300 samples
+# Yield of the A-B offset difference over 300 samples, taken in pairs
 offset-yield: netlists
-	$(SIM) offset --corner tt --samples 300 | tee build/offset_yield.log
+	set -o pipefail; $(SIM) offset --corner tt --samples 300 -j $(JOBS) --out build/signoff/offset_yield | tee build/offset_yield.log
+	set -o pipefail; tclsh scripts/offset_yield.tcl build/signoff/offset_yield/spec/values.csv 8.2 | tee -a build/offset_yield.log
 
 clean:
 	rm -rf build
