@@ -20,7 +20,7 @@ SYNTH    := build/synth/sar_logic.v
 SIM       = signoff sim $(CONFIG)
 
 .PHONY: all netlists cosim lint synth test check clean
-.PHONY: channel follower comparator offset phases loop follower-skew offset-yield
+.PHONY: channel follower comparator offset phases subsar loop interface follower-skew offset-yield
 
 all: netlists cosim synth
 
@@ -76,13 +76,18 @@ check: lint all test
 channel: all
 	$(SIM) channel --corner $(CORNER)
 
-follower comparator offset phases: netlists
+follower comparator offset phases subsar: netlists
 	$(SIM) $@ --corner $(CORNER)
 
 # One-bit loop at both slow corners
 loop: netlists
 	$(SIM) loop --corner ss_hot
 	$(SIM) loop --corner ss_cold
+
+# Control latch timing of the cdac at the corners that bound the SDC
+interface: netlists
+	$(SIM) interface --corner ss_cold
+	$(SIM) interface --corner ff_hot
 
 follower-skew: netlists
 	$(SIM) follower_skew --corner tt

@@ -63,7 +63,7 @@ vclear     clear_source 0 pulse(0 {vdd} 0 50p 50p 800p 1)
 xclear     clr clear_source vdd 0 sg13g2_buf_1
 xpointer   ptr6 tie vdd 0 sg13g2_buf_1
 xdac vdd 0 vref top_p top_n dp dn clr ptr6 0 0 0 0 0 0
-+ bit6 bit5 bit4 bit3 bit2 bit1 bit0 cdac
++ bit6 bit5 bit4 bit3 bit2 bit1 bit0 clk cdac
 
 .ends testcase
 

@@ -66,8 +66,9 @@ xbuffer_b   sel_b sel_b_source vdd vss sg13g2_buf_4
 
 x1 vdd_f vss vinp vinn clk en_r en_s sel_a sel_b topa_p topa_n topb_p topb_n follower
 
-* Both arrays stay in their sampling state with bottom plates at vref
+* Both arrays stay in their sampling state with bottom plates at vref. Their
+* clk pins sit at vdd, which holds every control latch open.
 xdac_a vdd vss vref topa_p topa_n vss vss vdd vss vss vss vss vss vss vss
-+ bita6 bita5 bita4 bita3 bita2 bita1 bita0 cdac
++ bita6 bita5 bita4 bita3 bita2 bita1 bita0 vdd cdac
 xdac_b vdd vss vref topb_p topb_n vss vss vdd vss vss vss vss vss vss vss
-+ bitb6 bitb5 bitb4 bitb3 bitb2 bitb1 bitb0 cdac
++ bitb6 bitb5 bitb4 bitb3 bitb2 bitb1 bitb0 vdd cdac
