@@ -45,13 +45,31 @@ module sar_logic (
         pointer = (own_period == 3'd0) ? 7'd0 : 7'b1000000 >> (own_period - 3'd1);
     endfunction
 
+    // A copy of the count taken at every falling edge. The falling-edge
+    // registers decode this copy, so none of their inputs is a half-period
+    // path from the rising-edge counter; the copy itself is a plain flop.
+    logic [2:0] period_copy;
+    logic [2:0] period_ahead;
+    logic [2:0] period_two_ahead;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) period_copy <= 3'd7;
+        else        period_copy <= period;
+    end
+
+    assign period_ahead     = period_copy + 3'd2;
+    assign period_two_ahead = period + 3'd2;
+
     // -------------------------------------------------------------------------
-    // Rising-edge outputs, used in the low phase that follows
+    // Falling-edge launches, for controls used while clk is low
     // -------------------------------------------------------------------------
 
-    // The bit latches come up half set, so clr is held through reset.
-
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Each of these passes a latch in the macro that is open while clk is
+    // high and closes at the falling edge. At the falling edge in period p
+    // they are launched for period p+1, a whole period before that latch
+    // closes on them. The bit latches come up half set, so clr is held
+    // through reset.
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             en_s  <= 1'b0;
             clr_a <= 1'b1;
@@ -61,31 +79,34 @@ module sar_logic (
             ptr_a <= 7'd0;
             ptr_b <= 7'd0;
         end else begin
-            en_s  <= period_next == PERIOD_RESET_A || period_next == PERIOD_RESET_B;
-            clr_a <= period_next == PERIOD_RESET_A;
-            clr_b <= period_next == PERIOD_RESET_B;
-            en_a  <= period_next != PERIOD_RESET_A;
-            en_b  <= period_next != PERIOD_RESET_B;
-            ptr_a <= pointer(period_next - PERIOD_RESET_A);
-            ptr_b <= pointer(period_next - PERIOD_RESET_B);
+            en_s  <= period_ahead == PERIOD_RESET_A || period_ahead == PERIOD_RESET_B;
+            clr_a <= period_ahead == PERIOD_RESET_A;
+            clr_b <= period_ahead == PERIOD_RESET_B;
+            en_a  <= period_ahead != PERIOD_RESET_A;
+            en_b  <= period_ahead != PERIOD_RESET_B;
+            ptr_a <= pointer(period_ahead - PERIOD_RESET_A);
+            ptr_b <= pointer(period_ahead - PERIOD_RESET_B);
         end
     end
 
     // -------------------------------------------------------------------------
-    // Falling-edge outputs, used in the high phase that follows
+    // Rising-edge launches, for controls used while clk is high
     // -------------------------------------------------------------------------
 
-    // en_r and the top-plate selects must be settled before the rising edge
-    // that starts a reset, so they are launched half a period earlier.
-    always_ff @(negedge clk or negedge rst_n) begin
+    // These pass latches that are open while clk is low and close at the
+    // rising edge, so at the rising edge that starts period p they are
+    // launched for the high phase of period p+1. The selects stay high
+    // through the high phase after the reset, in which the top-plate switch
+    // opens.
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             en_r  <= 1'b0;
             sel_a <= 1'b0;
             sel_b <= 1'b0;
         end else begin
-            en_r  <= period == PERIOD_RESET_A - 3'd1 || period == PERIOD_RESET_B - 3'd1;
-            sel_a <= period == PERIOD_RESET_A - 3'd1 || period == PERIOD_RESET_A;
-            sel_b <= period == PERIOD_RESET_B - 3'd1 || period == PERIOD_RESET_B;
+            en_r  <= period_two_ahead == PERIOD_RESET_A || period_two_ahead == PERIOD_RESET_B;
+            sel_a <= period_two_ahead == PERIOD_RESET_A || period_two_ahead == PERIOD_RESET_A + 3'd1;
+            sel_b <= period_two_ahead == PERIOD_RESET_B || period_two_ahead == PERIOD_RESET_B + 3'd1;
         end
     end
 
@@ -114,9 +135,9 @@ module sar_logic (
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             dout_upper <= 6'd0;
-        end else if (period == LAST_A) begin
+        end else if (period_copy + 3'd1 == LAST_A) begin
             dout_upper <= bits_a;
-        end else if (period == LAST_B) begin
+        end else if (period_copy + 3'd1 == LAST_B) begin
             dout_upper <= bits_b;
         end
     end
