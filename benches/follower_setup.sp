@@ -14,8 +14,9 @@ vreference vref_source 0 {vrefdc}
 rreference vref_source vref 10
 creference vref 0 4p
 
-* Both arrays stay in their sampling state with bottom plates at vref
+* Both arrays stay in their sampling state with bottom plates at vref. Their
+* clk pins sit at vdd, which holds every control latch open.
 xdac_a vdd vss vref topa_p topa_n vss vss vdd vss vss vss vss vss vss vss
-+ bita6 bita5 bita4 bita3 bita2 bita1 bita0 cdac
++ bita6 bita5 bita4 bita3 bita2 bita1 bita0 vdd cdac
 xdac_b vdd vss vref topb_p topb_n vss vss vdd vss vss vss vss vss vss vss
-+ bitb6 bitb5 bitb4 bitb3 bitb2 bitb1 bitb0 cdac
++ bitb6 bitb5 bitb4 bitb3 bitb2 bitb1 bitb0 vdd cdac
