@@ -25,6 +25,7 @@ SIM       = signoff sim $(CONFIG)
 
 .PHONY: all netlists cosim lint synth test check clean layout
 .PHONY: channel follower comparator offset phases subsar loop interface follower-skew offset-yield
+.PHONY: crossed pictures
 
 all: netlists cosim synth layout
 
@@ -114,6 +115,25 @@ follower-skew: netlists
 offset-yield: netlists
 	set -o pipefail; $(SIM) offset --corner tt --samples 300 -j $(JOBS) --out build/signoff/offset_yield | tee build/offset_yield.log
 	set -o pipefail; tclsh scripts/offset_yield.tcl build/signoff/offset_yield/spec/values.csv 8.2 | tee -a build/offset_yield.log
+
+# Each block's shortest bench at the crossings of the specification's ranges
+CROSSED := ff_low_hot,ss_high_cold,ss_cold_bcs,ff_hot_wcs
+
+crossed: all
+	set -o pipefail; signoff sim signoff/sweeps/crossed.toml phases comparator subsar \
+		--corner $(CROSSED) -j $(JOBS) --out build/signoff/crossed | tee build/crossed.log
+
+# ------------------------------------------------------------------------------
+# Pictures of the drawn cells
+# ------------------------------------------------------------------------------
+
+LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp
+
+pictures: doc/images/follower.png doc/images/comparator.png
+
+doc/images/%.png: build/layout/%.gds scripts/layout_png.py
+	@mkdir -p $(@D)
+	LAYOUT_GDS=$< LAYOUT_PNG=$@ LAYOUT_LYP=$(LYP) klayout -zz -r scripts/layout_png.py
 
 clean:
 	rm -rf build

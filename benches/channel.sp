@@ -65,7 +65,12 @@ cdvalid dvalid 0 20f
 * ------------------------------------------------------------------------------
 
 * Every bridge and d_cosim delay is set here, because XSPICE defaults to 1 ns.
-* The 150 ps of the logic stands for its clock tree and clock-to-output delay.
+* The logic's delay stands for its clock tree, clock-to-output and boundary
+* wiring: 1.0 ns at the slow corners, 0.5 ns at tt and 0.3 ns at ff_hot, keyed
+* on the supply, which differs for each process here. The routed logic's own
+* clock-pin-to-port delays will replace these figures.
+.param logic_delay = {vdd < 1.14 ? 1n : (vdd < 1.26 ? 0.5n : 0.3n)}
+
 alogic_in [clk reset_source
 + bits_a6 bits_a5 bits_a4 bits_a3 bits_a2 bits_a1
 + bits_b6 bits_b5 bits_b4 bits_b3 bits_b2 bits_b1 held_a held_b]
@@ -91,7 +96,7 @@ alogic_out [d_en_r d_en_s d_sel_a d_sel_b d_clr_a d_clr_b d_en_a d_en_b
 + dout_in6 dout_in5 dout_in4 dout_in3 dout_in2 dout_in1 dout_in0 dvalid_in] from_logic
 
 .model to_logic   adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model sar_logic  d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay=150p
+.model sar_logic  d_cosim simulation="$ROOT/build/cosim/sar_cosim.so" delay={logic_delay}
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
 * ------------------------------------------------------------------------------
@@ -117,7 +122,7 @@ save v(xchannel.vref_a) v(xchannel.vref_b) v(vref) i(vsupply) i(vreference)
 * into gmin stepping for over a minute, and the logic's reset and the first
 * discarded conversions bring every latch to a known state.
 set xtrtol=7
-tran 100p 288n 0 50p uic
+tran 100p 290n 0 50p uic
 
 meas tran supply_current avg i(vsupply) from=37n to=285n
 meas tran reference_current avg i(vreference) from=37n to=285n
