@@ -14,8 +14,10 @@ hand calculation with the kit's models and Liberty. No simulation was part of
 the review. Each fault below was shown with a failing case, the plan was fixed,
 and no limit of the specification was eased. A second reading of the plan added
 cases C1 to C4, each of which was then checked by the shortest simulation that
-could show it. The last column names the test or run that covers each fault, or says
-plainly that nothing covers it yet.
+could show it. The first cut of the channel was then reviewed by reading its
+netlists, benches and notes, with short block runs, which reopened C2 and added
+R8 to R14. The last column names the test or run that covers each fault, or
+says plainly that nothing covers it yet.
 
 2. Findings
 ===========
@@ -119,13 +121,13 @@ The findings are listed in the table below with their severity and fix.
        no bit latch, so the bit reads 0 while its capacitor stays unswitched,
        and the code can be off by up to 32 LSB.
      - high
-     - Not fixed yet. The intended fix forces a default decision at the edge
-       that ends each evaluation, so that the stored bit always matches the
-       capacitor that moved.
-     - Seen in the whole-channel run at ss_cold (schematic): evaluations with
-       residues of 5 to 7 mV stayed undecided and one conversion read 0 where
-       about 13 was due. Listed in ``signoff/pending``; the sub-SAR bench
-       case with a near-zero input comes with the fix.
+     - A pulse of at most 0.1 ns at the rising edge that ends an evaluation
+       sets the n side of the pointed bit when neither side is set, before the
+       pointer moves, so the stored bit always matches the capacitor that
+       moved (see R11 for the exclusion that this needs).
+     - The sub-SAR bench (row subsar_bit_errors, at most 0 at every corner)
+       and the channel bench at ss_cold. Figures in the results table of
+       the README.
    * - C3
      - Reading all seven decisions at the rising edge that starts the next
        period 0 leaves the last decision no setup time at the slow corners,
@@ -151,3 +153,77 @@ The findings are listed in the table below with their severity and fix.
        edge to the decision output falling, and fails a decision that is not
        cleared. ``make loop`` at ss_hot and ss_cold. The minimum delay on
        the pointers waits for the flow's SDC, which is not built yet.
+   * - R8
+     - At ss_cold and the common mode that occurs there, the comparator
+       decided 3 mV in 0.836 ns, and the wiring of a common-centroid layout
+       adds about 0.1 ns, so the extracted comparator would miss 0.9 ns.
+     - high
+     - The decision outputs come one gate after the detector that keeps dp and
+       dn apart, and the widened enable inverter opens the tail at the clock
+       edge. The schematic is held to 0.75 ns at every corner.
+     - comparator_delay on the extracted comparator at every corner, and the
+       comparator bench's 0.5 mV case, which checks the bit latch it sets.
+   * - R9
+     - Through the stock flow at 2.0 ns the logic missed setup by 0.229 ns on
+       36 endpoints at the slow corner, because its clock tree, clock-to-output
+       delay and boundary buffer consume a half period, and the comparator
+       enable reached the tail during the MSB evaluation.
+     - high
+     - Every control passes an own latch inside the leaf cell that uses it,
+       clocked from the macro's clk, so the logic has a whole period to reach
+       it. The channel bench takes a logic delay of 1.0 ns at the slow
+       corners, 0.5 ns at tt and 0.3 ns at ff_hot.
+     - The channel bench at every corner with those delays, and the interface
+       bench (setup and hold of the control latches at ss_cold and ff_hot).
+       The slack rows wait for the routed flow, which is not built yet.
+   * - R10
+     - The comparator bench judged every corner at 0.45 V of common mode,
+       which the follower never holds at ss_cold, and never tried above it at
+       ff_hot.
+     - medium
+     - The bench's high end at each corner is the held top-plate common mode
+       of a follower run in the same deck plus 20 mV. The low end stays
+       0.08 V, and the figure at 0.45 V is printed as a note
+       (delay_045_ns).
+     - comparator_delay at every corner.
+   * - R11
+     - At ss_cold a residue of +0.15 mV decides 20 ps after clk rises, while
+       the default decision sets the n side, so both MSB capacitors move and
+       the code is off by 32.
+     - high
+     - The two sides of each bit exclude each other through a series device
+       in each set stack, off once the other side is set, and the default
+       pulse passes the n side only while the p side is not set.
+     - The sub-SAR bench steps the residue at bits 6 and 3 from 0.05 mV to
+       about 1 mV in 0.02 mV steps on both signs (row subsar_bit_errors).
+   * - R12
+     - Control latches transparent while clk is low let the comparator enable
+       reach the tail during the MSB evaluation at the slow corner, and let the
+       comparator evaluate into track after its last decision.
+     - high
+     - Controls that act while clk is low (comparator enables, pointers,
+       clears, en_s) pass latches transparent while clk is high, and those that
+       act while clk is high (en_r, sel_a, sel_b) pass latches transparent
+       while clk is low. The logic launches each a whole period ahead, on an
+       edge of the same sense. The pointer latches take a delayed clk, so the
+       pointer moves after the decision outputs fall and the default pulse
+       ends.
+     - The interface bench at ff_hot (pointer margin) and at ss_cold and
+       ff_hot (setup and hold). The channel bench at every corner.
+   * - R13
+     - Twenty-two kit latch cells and a default circuit on every bit would take
+       the whole-channel deck to about 1,450 devices and CI past 30 minutes.
+     - medium
+     - Own latches of eight devices inside the leaf cells, and a limit of 12
+       minutes on one thread for the extracted whole-channel run at its slowest
+       corner.
+     - The run times in the design notes.
+   * - R14
+     - With the routed logic at 1.0 to 1.2 mW and 22 kit latches, the channel
+       reaches 2.32 to 2.66 mW against the 2.5 mW row.
+     - medium
+     - The budget starts from the measured 1.10 mW of the analog core, the
+       latches are own small latches, and the logic's share comes from the
+       routed database once the flow is built.
+     - channel_power at tt (the logic's share is still OpenSTA on the
+       synthesised netlist, without a clock tree).
