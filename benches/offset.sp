@@ -48,8 +48,10 @@ rplate_n   plate_source top_n 1meg
 vclear     clear_source 0 pulse(0 {vdd} 0 50p 50p 800p 1)
 xclear     clr clear_source vdd 0 sg13g2_buf_1
 xpointer   ptr6 tie vdd 0 sg13g2_buf_1
+* The cdac only loads dp and dn here. Its clk pin sits at vdd, which holds
+* its control latches open and keeps its clock load off this bench's buffer.
 xdac vdd 0 vref top_p top_n dp dn clr ptr6 0 0 0 0 0 0
-+ bit6 bit5 bit4 bit3 bit2 bit1 bit0 clk cdac
++ bit6 bit5 bit4 bit3 bit2 bit1 bit0 tie cdac
 
 * ------------------------------------------------------------------------------
 * Trim search
