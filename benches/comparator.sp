@@ -69,8 +69,10 @@ xclear     clr clear_source vdd 0 sg13g2_buf_1
 * and rises after the rising edge that precedes the first evaluation.
 vpointer   pointer_source 0 pwl(0 0 2.2n 0 2.25n {vdd})
 xpointer   ptr6 pointer_source vdd 0 sg13g2_buf_1
+* The cdac only loads dp and dn here. Its clk pin sits at vdd, which holds
+* its control latches open and keeps its clock load off this bench's buffer.
 xdac vdd 0 vref top_p top_n dp dn clr ptr6 0 0 0 0 0 0
-+ bit6 bit5 bit4 bit3 bit2 bit1 bit0 clk cdac
++ bit6 bit5 bit4 bit3 bit2 bit1 bit0 tie cdac
 
 .ends testcase
 
