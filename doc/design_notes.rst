@@ -180,3 +180,49 @@ replica and rshunt did not help; ngspice's default tolerances, a 10 ps step
 limit, and abstol=1e-11 with chgtol=1e-14 all ran through. The bench uses the
 last, the fastest of the three (9 min 47 s at ss_cold, with other runs sharing
 the machine).
+
+12. Default decision and side exclusion in the cdac
+===================================================
+
+The default pulse, the exclusion of the two sides of each bit and the control
+latches failed several times before they held. Each case was found with the
+loop or sub-SAR bench at ss_cold (schematic).
+
+* With the default pulse device beside the decision device at the top of the
+  set stack, every pulse shared charge between qb and the floating stack
+  nodes. qb fell by up to 0.15 V, the bottom plate by 50 mV, and the next
+  residue moved from 3.02 to 2.54 mV. The lock now sits at the top of each
+  stack.
+* When one side set, the fall of its lock gate pulled the other side's qb
+  down by 0.12 V, and the loop settled in 1.84 ns instead of 1.68 ns. A PMOS
+  gated like the lock now holds the losing qb high, and the loop settles in
+  1.70 ns.
+* A 1 mV residue decided 0.85 ns after the falling edge, so dp pulled the p
+  side's qb only halfway before clk cleared it. The n side's lock, gated by
+  that qb, then conducted too little for the default pulse, and neither side
+  was set (67 errors in 128 cases). Cutting the p side during the pulse
+  broke bit 6's default outright (53 errors), and restoring an unflipped p
+  side left 4. Each lock is now gated by the other side's q inverted, so a
+  half-set qb no longer blocks the default (0 errors in 192 cases).
+* A precharge of the set stacks of unpointed bits, always on, fought dp, dn
+  and the pulse in every cycle, and the channel's analog power rose from 1.10
+  to 1.89 mW at tt. Gating the precharge after the pulse brought it to
+  1.48 mW. The pointer device now sits at the foot of each stack, so neither
+  the pulse nor a decision swings a node of an unpointed bit, and a lone cdac
+  clocked at 500 MHz draws 66 uA at tt (127 uA before). A chain of minimum
+  width for the pulse drew 40 uA but no longer set bit 6's default at
+  ss_cold (35 errors), so it was not taken.
+* The default pulse lasts 0.19 ns at ss_cold against the 0.1 ns of the plan
+  (0.086 ns at ff_hot). A shorter pulse could not set bit 6 at ss_cold. The
+  pointer still moves only after the pulse has ended at both corners
+  (interface bench).
+* The sub-SAR bench first released the top plates before a half-period clear
+  had brought the bottom plates back to vref, an 8.7 mV error on every
+  residue, and launched ptr3 0.2 ns after the falling edge, which broke the
+  hold of the delayed pointer latch at ss_cold. The bench now clears for a
+  whole period and launches every control with the logic delays of the
+  channel bench (1.0, 0.5 and 0.3 ns).
+* The cdac's clock load on the comparator bench's own buf_4 left the ss_cold
+  decision at the high common mode unfinished. The comparator and offset
+  benches hold the cdac's clk at vdd, since the arrays only load dp and dn
+  there.
