@@ -58,7 +58,17 @@ Two commands cover normal use.
 | command | what it does |
 |---|---|
 | `make channel` | builds the netlists, the co-simulation library and the synthesised logic, then runs the whole channel at typical and prints ENOB, SNDR, SFDR and power (`CORNER=ss_cold` for another corner) |
-| `make check` | everything CI runs before sign-off: Verilator lint, netlists, co-simulation library, synthesis and the Tcl tests |
+| `make check` | everything CI runs before sign-off: Verilator lint, netlists, layouts, co-simulation library, synthesis and the Tcl tests |
+
+The runs below are too long for CI or feed other documents, so they are make targets whose results are recorded in `doc/design_notes.rst`.
+
+| command | what it does |
+|---|---|
+| `make loop` | one-bit loop at ss_hot and ss_cold |
+| `make interface` | setup and hold of the control latches at ss_cold and ff_hot, and the pointer margin |
+| `make offset-yield` | 300 offset samples, and the share of A-B pairs within 8.2 mV |
+| `make crossed` | each block's shortest bench at the crossings of the supply, temperature, process and passive corners |
+| `make pictures` | the layout pictures in `doc/images/` |
 
 `.ci/run` installs its packages, runs `make check` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails unless every configuration ends SIGNOFF PASS or SIGNOFF OPEN. On 8 cores the whole run took 27 minutes, 25 of them in the sign-off's benches; on fewer cores it takes longer, as the benches run side by side.
 
@@ -73,6 +83,8 @@ The project needs the tools below on the path, with the process kit in `$PDK_ROO
 | xschem | netlists of the leaf cells |
 | Verilator | lint and the co-simulated logic |
 | Yosys, OpenSTA | synthesis of the logic and its power |
+| Magic | layout of the follower and the comparator, drawn by one Tcl script each with the kit's device generators |
+| KLayout, Netgen | DRC and LVS inside `signoff`, and the pictures of the layouts (`make pictures`) |
 | tclsh 8.6, tcllib | measurement scripts and their tests |
 | make, g++ | build |
 
@@ -83,13 +95,14 @@ The sources are arranged as follows.
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells: follower, cdac, comparator |
+| `layout/` | Magic scripts of the drawn cells: follower, comparator |
 | `spice/` | levels above the leaf cells: subsar, channel |
 | `rtl/` | sar_logic and its co-simulation wrapper |
 | `benches/` | ngspice decks and their Tcl post scripts |
 | `scripts/` | Tcl measurement library, synthesis and power scripts |
 | `tests/` | Tcl tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `signoff/` | configuration, the copy of the locked limits, and the pending list |
-| `doc/` | design review, design notes |
+| `signoff/` | configurations (channel, and the drawn follower and comparator), the copy of the locked limits, the pending list, and the crossed-corner sweep in `signoff/sweeps/` |
+| `doc/` | design review, design notes, pictures of the layouts |
 
 ## 5. Ports
 
