@@ -19,10 +19,10 @@ SYNTH    := build/synth/sar_logic.v
 
 SIM       = signoff sim $(CONFIG)
 
-.PHONY: all netlists cosim lint synth test check clean
+.PHONY: all netlists cosim lint synth test check clean layout
 .PHONY: channel follower comparator offset phases loop follower-skew offset-yield
 
-all: netlists cosim synth
+all: netlists cosim synth layout
 
 # ------------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -34,6 +34,21 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Drawn cells from their Magic scripts
+# ------------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/follower.gds
+
+build/layout/follower.gds: layout/follower.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/follower.tcl > build/layout/follower.log 2>&1 \
+		|| { tail -20 build/layout/follower.log; exit 1; }
+	@grep 'Magic DRC errors' build/layout/follower.log
+	@test -s $@ || { tail -20 build/layout/follower.log; echo "magic wrote no $@"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Logic: lint, co-simulation library, synthesis

@@ -34,12 +34,14 @@ rinput_n source_n vinn 50
 
 * A's period 0 starts at 0 and B's at 8 ns, so the run opens in A's reset with
 * its top plates grounded. Each enable leaves its source tlaunch after the
-* clock edge that would launch it.
+* edge that launches it in the logic, a whole period before the edge that
+* closes its latch in the follower: en_s on a falling edge, en_r, sel_a and
+* sel_b on a rising edge. The first track phase of A is skipped.
 vclock    clock_source 0 pulse({vdd} 0 {tclk/2} 50p 50p {tclk/2 - 50p} {tclk})
-venable_r reset_source 0 pulse({vdd} 0 {1n + tlaunch} 50p 50p {6n - 50p} {4 * tclk})
-venable_s track_source 0 pulse(0 {vdd} {tlaunch} 50p 50p {2n - 50p} {4 * tclk})
-vselect_a sel_a_source 0 pulse({vdd} 0 {3n + tlaunch} 50p 50p {12n - 50p} {8 * tclk})
-vselect_b sel_b_source 0 pulse(0 {vdd} {7n + tlaunch} 50p 50p {4n - 50p} {8 * tclk})
+venable_r reset_source 0 pulse({vdd} 0 {tlaunch} 50p 50p {6n - 50p} {4 * tclk})
+venable_s track_source 0 pulse(0 {vdd} {7n + tlaunch} 50p 50p {2n - 50p} {4 * tclk})
+vselect_a sel_a_source 0 pulse({vdd} 0 {2n + tlaunch} 50p 50p {12n - 50p} {8 * tclk})
+vselect_b sel_b_source 0 pulse(0 {vdd} {6n + tlaunch} 50p 50p {4n - 50p} {8 * tclk})
 
 * The clock comes through a buf_16, as on the channel's clk pin.
 xbuffer_clk clk   clock_source vdd vss sg13g2_buf_16

@@ -1,0 +1,76 @@
+* follower_open bench: top-plate switch opening of the follower alone
+* ==============================================================================
+* follower_open.sp  --  follower into MIM loads, four samples
+* ==============================================================================
+
+.include follower_drive.sp
+
+* ------------------------------------------------------------------------------
+* Loads
+* ------------------------------------------------------------------------------
+
+* One 13.2 um square MIM (about 263 fF) stands for each side of each DAC,
+* because the cdac is not part of this configuration.
+xload_a_p topa_p vss cap_cmim w=13.2u l=13.2u m=1
+xload_a_n topa_n vss cap_cmim w=13.2u l=13.2u m=1
+xload_b_p topb_p vss cap_cmim w=13.2u l=13.2u m=1
+xload_b_n topb_n vss cap_cmim w=13.2u l=13.2u m=1
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.csparam half   = {vdd / 2}
+.csparam upper  = {0.9 * vdd}
+
+.option abstol=1e-10 chgtol=1e-13
+
+.control
+save v(clk) v(x1.gate_a) v(x1.gate_b)
++ v(x1.boost_a_p) v(x1.boost_a_n) v(x1.boost_b_p) v(x1.boost_b_n)
+tran 100p 46n 0 20p
+
+* Samples fall on the clock edges at 2 ns + 8 ns k, A on even k; samples 2
+* to 5 are timed.
+let open_worst = 0
+let failures = 0
+let sample = 2
+while sample < 6
+  let search = 1.5n + 8n * sample
+  let edge = -1
+  let opened_p = -1
+  let opened_n = -1
+  let closing = -1
+  meas tran edge when v(clk)=$&half rise=1 td=$&search
+  if sample % 2 = 0
+    meas tran closing when v(x1.gate_a)=$&upper fall=1 td=$&edge
+    meas tran opened_p when v(x1.boost_a_p)=$&half fall=1 td=$&edge
+    meas tran opened_n when v(x1.boost_a_n)=$&half fall=1 td=$&edge
+  else
+    meas tran closing when v(x1.gate_b)=$&upper fall=1 td=$&edge
+    meas tran opened_p when v(x1.boost_b_p)=$&half fall=1 td=$&edge
+    meas tran opened_n when v(x1.boost_b_n)=$&half fall=1 td=$&edge
+  end
+  if edge < 0 | closing < edge | opened_p < closing | opened_n < closing
+    let failures = failures + 1
+  end
+  let opened = opened_p
+  if opened_n > opened_p
+    let opened = opened_n
+  end
+  let open_time = opened - edge
+  if open_time > open_worst
+    let open_worst = open_time
+  end
+  let sample = sample + 1
+end
+
+if failures > 0
+  echo "error: $&failures samples without a clock edge or a top-plate opening"
+else
+  let top_open_ns = open_worst * 1e9
+  print top_open_ns
+end
+.endc
+
+.end
