@@ -17,7 +17,7 @@ RTL      := rtl/sar_logic.sv
 COSIM    := build/cosim/sar_cosim.so
 SYNTH    := build/synth/sar_logic.v
 
-LAYOUTS  := build/layout/comparator.gds
+LAYOUTS  := build/layout/follower.gds build/layout/comparator.gds
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 JOBS     ?= 2
 
@@ -41,18 +41,19 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # ------------------------------------------------------------------------------
-# Drawn cells from Magic
+# Drawn cells from their Magic scripts
 # ------------------------------------------------------------------------------
 
 layout: $(LAYOUTS)
 
 # Magic leaves the previous GDS in place when a script stops on an error, so
 # the old file is removed first and a missing one fails the rule.
-build/layout/comparator.gds: layout/comparator.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/comparator.log 2>&1
-	@test -s $@ || { tail -20 $(@D)/comparator.log; echo "magic wrote no $@"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1 \
+		|| { tail -20 $(@D)/$*.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/$*.log; echo "magic wrote no $@"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Logic: lint, co-simulation library, synthesis
