@@ -103,10 +103,14 @@ loop: netlists
 	$(SIM) loop --corner ss_hot
 	$(SIM) loop --corner ss_cold
 
-# Control latch timing of the cdac at the corners that bound the SDC
+# Control latch timing of the leaf cells at the corners that bound the SDC
 interface: netlists
 	$(SIM) interface --corner ss_cold
 	$(SIM) interface --corner ff_hot
+	$(SIM) interface_follower --corner ss_cold
+	$(SIM) interface_follower --corner ff_hot
+	$(SIM) interface_comparator --corner ss_cold
+	$(SIM) interface_comparator --corner ff_hot
 
 follower-skew: netlists
 	$(SIM) follower_skew --corner tt

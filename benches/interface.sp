@@ -171,7 +171,10 @@ foreach which 0 1
           alterparam tpointer = $moved
         end
         reset
-        tran 5p 3.95n 0 10p uic
+
+        * Each run ends at 4.1 ns, past the check 0.8 ns after the delayed
+        * clock edge of the slow corner and before the next rising edge.
+        tran 5p 4.1n 0 10p uic
         let edge_time = -1
         let final = -1
         let excursion = -1
@@ -227,7 +230,7 @@ foreach which 0 1
         alterparam tpointer = $moved
       end
       reset
-      tran 5p 3.95n 0 10p uic
+      tran 5p 4.1n 0 10p uic
       let edge_time = -1
       let pin = -1
       meas tran edge_time when v(clock)=$&mid fall=1 td=2.5n > /dev/null
