@@ -173,7 +173,7 @@ foreach which 0 1
         reset
 
         * Each run ends at 4.1 ns, past the check 0.8 ns after the delayed
-        * clock edge of the slow corner and before the next rising edge.
+        * clock edge of the slow corner.
         tran 5p 4.1n 0 10p uic
         let edge_time = -1
         let final = -1
