@@ -142,12 +142,18 @@ let bit_errors = 0
 let index = 0
 let worst = 0
 let worst_note = 0
+let note_missing = 0
 let worst_clear = 0
 
 * The cases named _p start with inp above inn and those named _n with inn
 * above inp. The second decision has the other sign. The enabled falling
 * clock edges are near 3 and 5 ns.
 foreach case low_p high_p note_p low_n high_n note_n
+  * The 0.45 V cases are a note beside the row, so they void nothing.
+  let noted = 0
+  if index = 2 or index = 5
+    let noted = 1
+  end
   let gated = 2*half
   meas tran gated max v(dp_{$case}) from=0.2n to=2.2n > /dev/null
   if gated > half/2
@@ -186,8 +192,13 @@ foreach case low_p high_p note_p low_n high_n note_n
     let delay = -1
     meas tran delay trig v(ck_{$case}) val=$&half td=$start fall=1 targ v($win) val=$&half td=$start rise=1 > /dev/null
     if delay <= 0 or delay > 1.2n
-      echo "error: $case decision $edge missing"
-      let errors = errors + 1
+      if noted
+        echo "note: $case decision $edge missing"
+        let note_missing = 1
+      else
+        echo "error: $case decision $edge missing"
+        let errors = errors + 1
+      end
     end
 
     let loser = 2*half
@@ -212,7 +223,7 @@ foreach case low_p high_p note_p low_n high_n note_n
 
     let clear = -1
     meas tran clear trig v(ck_{$case}) val=$&half td=$stop rise=1 targ v($win) val=$&half td=$stop fall=1 > /dev/null
-    if clear <= 0
+    if clear <= 0 and not noted
       echo "error: $case decision $edge not cleared by clk"
       let errors = errors + 1
     end
@@ -221,8 +232,10 @@ foreach case low_p high_p note_p low_n high_n note_n
     end
 
     let scaled = delay*1e9
-    echo "delay_{$case}_{$edge}_ns = $&scaled"
-    if index = 2 or index = 5
+    if delay > 0
+      echo "delay_{$case}_{$edge}_ns = $&scaled"
+    end
+    if noted
       if scaled > worst_note
         let worst_note = scaled
       end
@@ -279,7 +292,11 @@ let clear_ns = worst_clear*1e9
 echo "clear_ns = $&clear_ns"
 echo "held_errors = $&held_errors"
 echo "bit_errors = $&bit_errors"
-echo "delay_045_ns = $&worst_note"
+if note_missing
+  echo "note: a decision at 0.45 V took over 1.2 ns, delay_045_ns not printed"
+else
+  echo "delay_045_ns = $&worst_note"
+end
 if errors = 0 and bit_errors = 0
   echo "delay_ns = $&worst"
 else

@@ -37,77 +37,81 @@ set devices {
     MTE6   p  5     0.13  11  tail_m  en_b    vdd
     MTE7   p  5     0.13  12  tail_m  en_b    vdd
     MTE8   p  5     0.13  13  tail_m  en_b    vdd
-    MTM1   p  5.75  0.13  14  tail    clk     tail_m
-    MTM2   p  5.75  0.13  15  tail    clk     tail_m
-    MTM3   p  5.75  0.13  16  tail    clk     tail_m
-    MTM4   p  5.75  0.13  17  tail    clk     tail_m
-    MTM5   p  5.75  0.13  18  tail    clk     tail_m
-    MTM6   p  5.75  0.13  19  tail    clk     tail_m
-    MTM7   p  5.75  0.13  20  tail    clk     tail_m
-    MTM8   p  5.75  0.13  21  tail    clk     tail_m
-    MSPC   p  2     0.13  22  qb_m    q       vdd
-    MSPD   p  2     0.13  23  qb      dp      qb_m
-    MBPP   p  6     0.13  24  dp      outp_b  dp_t
-    MBIP   p  6     0.13  25  dp_t    outn_d  dp_s
-    MBQP   p  6     0.13  26  dp_s    clk     vdd
-    MHPP   p  1.4   0.13  27  outp_d  outp_b  vdd
-    MZPP   p  1     0.13  28  outp_b  clk_i   vdd
-    MAPP   p  0.6   0.13  29  outp_b  outp    vdd
-    DIL    p  4.2   0.2   30  vdd     vdd     vdd
-    MIP1   p  4.2   0.2   31  tail    inp     xp
-    MIN1   p  4.2   0.2   32  xn      inn     tail
-    MIN2   p  4.2   0.2   33  tail    inn     xn
-    MIP2   p  4.2   0.2   34  xp      inp     tail
-    DLL    p  2     0.13  35  vdd     vdd     vdd
-    MCPN1  p  2     0.13  36  outn    outp    xp
-    MCPP1  p  2     0.13  37  xn      outn    outp
-    DLC    p  2     0.13  38  vdd     vdd     vdd
-    MCPP2  p  2     0.13  39  outp    outn    xn
-    MCPN2  p  2     0.13  40  xp      outp    outn
-    DLR    p  2     0.13  41  vdd     vdd     vdd
-    MIP3   p  4.2   0.2   42  tail    inp     xp
-    MIN3   p  4.2   0.2   43  xn      inn     tail
-    MIN4   p  4.2   0.2   44  tail    inn     xn
-    MIP4   p  4.2   0.2   45  xp      inp     tail
-    DIR    p  4.2   0.2   46  vdd     vdd     vdd
-    MAPN   p  0.6   0.13  47  vdd     outn    outn_b
-    MZPN   p  1     0.13  48  vdd     clk_i   outn_b
-    MHPN   p  1.4   0.13  49  vdd     outn_b  outn_d
-    MBQN   p  6     0.13  50  vdd     clk     dn_s
-    MBIN   p  6     0.13  51  dn_s    outp_d  dn_t
-    MBPN   p  6     0.13  52  dn_t    outn_b  dn
-    MSPB   p  2     0.13  53  q_m     dn      q
-    MSPA   p  2     0.13  54  vdd     qb      q_m
+    MTM1   p  5     0.13  14  tail    clk_d   tail_m
+    MTM2   p  5     0.13  15  tail    clk_d   tail_m
+    MTM3   p  5     0.13  16  tail    clk_d   tail_m
+    MTM4   p  5     0.13  17  tail    clk_d   tail_m
+    MTM5   p  5     0.13  18  tail    clk_d   tail_m
+    MTM6   p  5     0.13  19  tail    clk_d   tail_m
+    MTM7   p  5     0.13  20  tail    clk_d   tail_m
+    MTM8   p  5     0.13  21  tail    clk_d   tail_m
+    MTF1   p  8     0.13  22  tail    clk     tail_m
+    MTF2   p  8     0.13  23  tail    clk     tail_m
+    MDP2   p  8     0.13  24  clk_d   clk_i   vdd
+    MSPC   p  2     0.13  25  qb_m    q       vdd
+    MSPD   p  2     0.13  26  qb      dp      qb_m
+    MBPP   p  6     0.13  27  dp      outp_b  dp_t
+    MBIP   p  6     0.13  28  dp_t    outn_d  dp_s
+    MBQP   p  6     0.13  29  dp_s    clk     vdd
+    MHPP   p  1.4   0.13  30  outp_d  outp_b  vdd
+    MZPP   p  1     0.13  31  outp_b  clk_i   vdd
+    MAPP   p  0.6   0.13  32  outp_b  outp    vdd
+    DIL    p  4.2   0.2   33  vdd     vdd     vdd
+    MIP1   p  4.2   0.2   34  tail    inp     xp
+    MIN1   p  4.2   0.2   35  xn      inn     tail
+    MIN2   p  4.2   0.2   36  tail    inn     xn
+    MIP2   p  4.2   0.2   37  xp      inp     tail
+    DLL    p  2     0.13  38  vdd     vdd     vdd
+    MCPN1  p  2     0.13  39  outn    outp    xp
+    MCPP1  p  2     0.13  40  xn      outn    outp
+    DLC    p  2     0.13  41  vdd     vdd     vdd
+    MCPP2  p  2     0.13  42  outp    outn    xn
+    MCPN2  p  2     0.13  43  xp      outp    outn
+    DLR    p  2     0.13  44  vdd     vdd     vdd
+    MIP3   p  4.2   0.2   45  tail    inp     xp
+    MIN3   p  4.2   0.2   46  xn      inn     tail
+    MIN4   p  4.2   0.2   47  tail    inn     xn
+    MIP4   p  4.2   0.2   48  xp      inp     tail
+    DIR    p  4.2   0.2   49  vdd     vdd     vdd
+    MAPN   p  0.6   0.13  50  vdd     outn    outn_b
+    MZPN   p  1     0.13  51  vdd     clk_i   outn_b
+    MHPN   p  1.4   0.13  52  vdd     outn_b  outn_d
+    MBQN   p  6     0.13  53  vdd     clk     dn_s
+    MBIN   p  6     0.13  54  dn_s    outp_d  dn_t
+    MBPN   p  6     0.13  55  dn_t    outn_b  dn
+    MSPB   p  2     0.13  56  q_m     dn      q
+    MSPA   p  2     0.13  57  vdd     qb      q_m
     MLNI   n  0.6   0.13  0   en_m    clk     en
     MLNA   n  0.6   0.13  1   en_x    en_m    vss
     MLNB   n  0.6   0.13  2   en_l    en_x    vss
     MLNF   n  0.6   0.13  3   en_m    clk_i   en_l
     MEN    n  3     0.13  4   en_b    en_l    vss
     MDN1   n  3     0.13  5   clk_i   clk     vss
-    MSND   n  0.6   0.13  26  qb      q       vss
-    MSNC   n  1.5   0.13  27  qb      dp      vss
-    MBCP   n  3     0.13  28  dp      clk     vss
-    MBNP   n  0.7   0.13  29  dp      outp_b  vss
-    MBJP   n  0.7   0.13  30  dp      outn_d  vss
-    MHNP   n  0.6   0.31  31  outp_d  outp_b  vss
-    MANP   n  1.4   0.13  32  outp_b  outp    vss
-    MRXP   n  0.6   0.13  33  xp      clk     vss
-    MDOP   n  0.6   0.52  34  outp    en_b    vss
-    MROP   n  0.6   0.13  35  vss     clk     outp
-    MCNN1  n  1.4   0.25  36  vss     outp    outn
-    MCNP1  n  1.4   0.25  37  outp    outn    vss
-    MCNP2  n  1.4   0.25  38  vss     outn    outp
-    MCNN2  n  1.4   0.25  39  outn    outp    vss
-    MRON   n  0.6   0.13  40  outn    clk     vss
-    MDON   n  0.6   0.52  41  vss     en_b    outn
-    MRXN   n  0.6   0.13  42  vss     clk     xn
-    MANN   n  1.4   0.13  43  vss     outn    outn_b
-    MHNN   n  0.6   0.31  44  vss     outn_b  outn_d
-    MBJN   n  0.7   0.13  45  vss     outp_d  dn
-    MBNN   n  0.7   0.13  46  vss     outn_b  dn
-    MBCN   n  3     0.13  47  vss     clk     dn
-    MSNA   n  1.5   0.13  48  vss     dn      q
-    MSNB   n  0.6   0.13  49  vss     qb      q
+    MDN2   n  4     0.13  6   clk_d   clk_i   vss
+    MSND   n  0.6   0.13  29  qb      q       vss
+    MSNC   n  1.5   0.13  30  qb      dp      vss
+    MBCP   n  3     0.13  31  dp      clk     vss
+    MBNP   n  0.7   0.13  32  dp      outp_b  vss
+    MBJP   n  0.7   0.13  33  dp      outn_d  vss
+    MHNP   n  0.6   0.31  34  outp_d  outp_b  vss
+    MANP   n  1.4   0.13  35  outp_b  outp    vss
+    MRXP   n  0.6   0.13  36  xp      clk     vss
+    MDOP   n  0.6   0.52  37  outp    en_b    vss
+    MROP   n  0.6   0.13  38  vss     clk     outp
+    MCNN1  n  1.4   0.25  39  vss     outp    outn
+    MCNP1  n  1.4   0.25  40  outp    outn    vss
+    MCNP2  n  1.4   0.25  41  vss     outn    outp
+    MCNN2  n  1.4   0.25  42  outn    outp    vss
+    MRON   n  0.6   0.13  43  outn    clk     vss
+    MDON   n  0.6   0.52  44  vss     en_b    outn
+    MRXN   n  0.6   0.13  45  vss     clk     xn
+    MANN   n  1.4   0.13  46  vss     outn    outn_b
+    MHNN   n  0.6   0.31  47  vss     outn_b  outn_d
+    MBJN   n  0.7   0.13  48  vss     outp_d  dn
+    MBNN   n  0.7   0.13  49  vss     outn_b  dn
+    MBCN   n  3     0.13  50  vss     clk     dn
+    MSNA   n  1.5   0.13  51  vss     dn      q
+    MSNB   n  0.6   0.13  52  vss     qb      q
 }
 
 # ------------------------------------------------------------------------------
@@ -125,7 +129,7 @@ set tracks {
     {en tail}
     {en_l}
     {inp}
-    {dp_s xp dn_s}
+    {clk_d dp_s xp dn_s}
     {dp_t xn dn_t}
     {inn}
     {en_x}
@@ -147,14 +151,14 @@ set tracks {
 # outn runs 4 um past its last drop to balance the wire beside the outp drops
 # in the latch, which took the extracted offset at tt from 3.0 to 0.23 mV.
 set extents {
-    en_l 45.5
-    en_x 47.3
-    en_b 47.3
-    inn  31
-    inn  45
-    xn   31.097
-    xn   44.903
-    outn 48.5
+    en_l 48.5
+    en_x 50.3
+    en_b 50.3
+    inn  34
+    inn  48
+    xn   34.097
+    xn   47.903
+    outn 51.5
 }
 
 # Each pair sits on an upper and a lower track. The upper net's drops from the

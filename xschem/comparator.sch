@@ -42,14 +42,14 @@ C {devices/lab_pin.sym} 1040 0 0 0 {name=l10 lab=en_b}
 C {devices/lab_pin.sym} 1080 -30 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 1080 0 0 1 {name=l12 lab=vdd}
 T {tail enable, wide so it drops little} 1020 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 0 0 0 {name=MTM l=0.13u w=46u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 0 0 0 {name=MTM l=0.13u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=12.19p ad=8.74p ps=71.4u pd=47.7u}
+as=10.6p ad=7.6p ps=62.12u pd=41.52u}
 C {devices/lab_pin.sym} 2000 30 0 1 {name=l17 lab=tail}
-C {devices/lab_pin.sym} 1960 0 0 0 {name=l18 lab=clk}
+C {devices/lab_pin.sym} 1960 0 0 0 {name=l18 lab=clk_d}
 C {devices/lab_pin.sym} 2000 -30 0 1 {name=l19 lab=tail_m}
 C {devices/lab_pin.sym} 2000 0 0 1 {name=l20 lab=vdd}
-T {tail clock switch} 1940 60 0 0 0.2 0.2 {}
+T {main tail, full latch current} 1940 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 240 0 0 {name=MDP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 1080 270 0 1 {name=l21 lab=clk_i}
 C {devices/lab_pin.sym} 1040 240 0 0 {name=l22 lab=clk}
 C {devices/lab_pin.sym} 1080 210 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 1080 240 0 1 {name=l24 lab=vdd}
-T {local clk inverter} 1020 300 0 0 0.2 0.2 {}
+T {local clk inverter, main tail delay} 1020 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 480 0 0 {name=MDN1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.02p ad=1.02p ps=6.68u pd=6.68u}
@@ -65,11 +65,36 @@ C {devices/lab_pin.sym} 1080 450 0 1 {name=l25 lab=clk_i}
 C {devices/lab_pin.sym} 1040 480 0 0 {name=l26 lab=clk}
 C {devices/lab_pin.sym} 1080 510 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 1080 480 0 1 {name=l28 lab=vss}
-T {The tail switch opens on the falling clk edge. Input fingers of L 0.2 um
-keep the offset sigma near 3 mV with this short integration.
+T {The main tail turns on two gate delays after clk falls. Until then the
+first tail alone feeds the input pair, which integrates at low overdrive
+and so keeps the offset of the PMOS latch small.
 No finger is narrower than 0.6 um, the narrowest that the device generator
 of the kit draws free of contact spacing errors. Weak devices take a
 longer L instead.} 560 730 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 0 0 0 {name=MTF l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=5.44p ad=2.72p ps=32.68u pd=16.34u}
+C {devices/lab_pin.sym} 1540 30 0 1 {name=l13 lab=tail}
+C {devices/lab_pin.sym} 1500 0 0 0 {name=l14 lab=clk}
+C {devices/lab_pin.sym} 1540 -30 0 1 {name=l15 lab=tail_m}
+C {devices/lab_pin.sym} 1540 0 0 1 {name=l16 lab=vdd}
+T {first tail, 16 um, limits overdrive while integrating} 1480 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 240 0 0 {name=MDP2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {devices/lab_pin.sym} 1540 270 0 1 {name=l29 lab=clk_d}
+C {devices/lab_pin.sym} 1500 240 0 0 {name=l30 lab=clk_i}
+C {devices/lab_pin.sym} 1540 210 0 1 {name=l31 lab=vdd}
+C {devices/lab_pin.sym} 1540 240 0 1 {name=l32 lab=vdd}
+T {fast turn-off of main tail} 1480 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 480 0 0 {name=MDN2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {devices/lab_pin.sym} 1540 450 0 1 {name=l33 lab=clk_d}
+C {devices/lab_pin.sym} 1500 480 0 0 {name=l34 lab=clk_i}
+C {devices/lab_pin.sym} 1540 510 0 1 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 1540 480 0 1 {name=l36 lab=vss}
+T {slow turn-on of main tail} 1480 540 0 0 0.2 0.2 {}
 T {ENABLE LATCH} 560 900 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1280 0 0 {name=MLNI l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -669,4 +694,7 @@ C {devices/lab_pin.sym} 1620 2130 0 1 {name=l346 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1960 2100 0 0 {name=CW20 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 1960 2070 0 1 {name=l347 lab=qb}
 C {devices/lab_pin.sym} 1960 2130 0 1 {name=l348 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 1500 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1470 0 1 {name=l313 lab=clk_d}
+C {devices/lab_pin.sym} 1280 1530 0 1 {name=l314 lab=vss}
 T {Estimated wiring, to be replaced by extraction.} 560 2260 0 0 0.25 0.25 {}
