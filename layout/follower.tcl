@@ -13,8 +13,8 @@ set ports {vdd vss vinp vinn clk en_r en_s sel_a sel_b topa_p topa_n topb_p topb
 # type, finger width, length, fingers, row, centre x (um), mirror, nets
 # (d g s b, or top and bottom plate).
 set devices {
-    MBOFF_A_P  nmos      5  0.13    2 1  -178.08 -      {boost_mid_a_p open_a vss vss}
-    MBOFFC_A_P nmos      5  0.13    2 1  -175.02 -      {boost_a_p vdd boost_mid_a_p vss}
+    MBOFF_A_P  nmos      8  0.13    2 1  -178.08 -      {boost_mid_a_p open_a vss vss}
+    MBOFFC_A_P nmos      8  0.13    2 1  -175.02 -      {boost_a_p vdd boost_mid_a_p vss}
     MBGND_A_P  nmos      1  0.13    1 1  -172.21 -      {boot_bot_a_p open_a_late vss vss}
     MBXG_A_P   nmos    0.5  0.13    1 1  -169.66 -      {boot_x_a_p boost_a_p boot_bot_a_p vss}
     MBXDN_A_P  nmos      2  0.13    1 1  -167.11 -      {boot_x_a_p gate_a boot_bot_a_p vss}
@@ -129,14 +129,14 @@ set devices {
     MBXDN_A_N  nmos      2  0.13    1 1   167.11 mirror {boot_x_a_n gate_a boot_bot_a_n vss}
     MBXG_A_N   nmos    0.5  0.13    1 1   169.66 mirror {boot_x_a_n boost_a_n boot_bot_a_n vss}
     MBGND_A_N  nmos      1  0.13    1 1   172.21 mirror {boot_bot_a_n open_a_late vss vss}
-    MBOFFC_A_N nmos      5  0.13    2 1   175.02 mirror {boost_a_n vdd boost_mid_a_n vss}
-    MBOFF_A_N  nmos      5  0.13    2 1   178.08 mirror {boost_mid_a_n open_a vss vss}
+    MBOFFC_A_N nmos      8  0.13    2 1   175.02 mirror {boost_a_n vdd boost_mid_a_n vss}
+    MBOFF_A_N  nmos      8  0.13    2 1   178.08 mirror {boost_mid_a_n open_a vss vss}
     CNEUT_B_P  cmim   2.90     -    - 2  -185.00 -      {topb_p out_n}
     CNEUT_A_P  cmim   2.90     -    - 2  -177.00 -      {topa_p out_n}
     CBOOT_A_P  cmim  14.00     -    - 2  -162.68 -      {boot_top_a_p boot_bot_a_p}
     CBOOT_B_P  cmim  14.00     -    - 2  -143.78 -      {boot_top_b_p boot_bot_b_p}
-    MBOFF_B_P  nmos      5  0.13    2 2  -132.50 -      {boost_mid_b_p open_b vss vss}
-    MBOFFC_B_P nmos      5  0.13    2 2  -129.44 -      {boost_b_p vdd boost_mid_b_p vss}
+    MBOFF_B_P  nmos      8  0.13    2 2  -132.50 -      {boost_mid_b_p open_b vss vss}
+    MBOFFC_B_P nmos      8  0.13    2 2  -129.44 -      {boost_b_p vdd boost_mid_b_p vss}
     MBGND_B_P  nmos      1  0.13    1 2  -126.64 -      {boot_bot_b_p open_b_late vss vss}
     MBXG_B_P   nmos    0.5  0.13    1 2  -124.09 -      {boot_x_b_p boost_b_p boot_bot_b_p vss}
     MBXDN_B_P  nmos      2  0.13    1 2  -121.54 -      {boot_x_b_p gate_b boot_bot_b_p vss}
@@ -200,8 +200,8 @@ set devices {
     MBXDN_B_N  nmos      2  0.13    1 2   121.54 mirror {boot_x_b_n gate_b boot_bot_b_n vss}
     MBXG_B_N   nmos    0.5  0.13    1 2   124.09 mirror {boot_x_b_n boost_b_n boot_bot_b_n vss}
     MBGND_B_N  nmos      1  0.13    1 2   126.64 mirror {boot_bot_b_n open_b_late vss vss}
-    MBOFFC_B_N nmos      5  0.13    2 2   129.44 mirror {boost_b_n vdd boost_mid_b_n vss}
-    MBOFF_B_N  nmos      5  0.13    2 2   132.50 mirror {boost_mid_b_n open_b vss vss}
+    MBOFFC_B_N nmos      8  0.13    2 2   129.44 mirror {boost_b_n vdd boost_mid_b_n vss}
+    MBOFF_B_N  nmos      8  0.13    2 2   132.50 mirror {boost_mid_b_n open_b vss vss}
     CBOOT_B_N  cmim  14.00     -    - 2   143.78 mirror {boot_top_b_n boot_bot_b_n}
     CBOOT_A_N  cmim  14.00     -    - 2   162.68 mirror {boot_top_a_n boot_bot_a_n}
     CNEUT_A_N  cmim   2.90     -    - 2   177.00 mirror {topa_n out_p}
