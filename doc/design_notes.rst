@@ -226,3 +226,110 @@ loop or sub-SAR bench at ss_cold (schematic).
   decision at the high common mode unfinished. The comparator and offset
   benches hold the cdac's clk at vdd, since the arrays only load dp and dn
   there.
+
+13. Comparator speed, offset and its drawn wiring
+=================================================
+
+The comparator was made faster for the extraction margin of finding R8.
+Each figure below is from the comparator or offset bench on the schematic,
+unless it says extracted.
+
+* A detector NMOS with its gate on one latch output and its source on the
+  other fired only when the outputs were about 0.7 V apart at ss_cold
+  (threshold plus body effect), which made the 0.08 V case slower (0.906
+  against 0.835 ns). Each decision output is instead a NOR3 of its own
+  detector, the other side's delayed detector and clk.
+* With the tail opening fully on the clk edge, ss_cold reached 0.744 ns but
+  the offset sigma rose to 4.46 mV over 50 samples at tt, most of it from
+  the latch PMOS (3.1 mV with only that group mismatched, 1.8 mV with only
+  the input pair). The main tail again opens two gate delays after clk,
+  behind a first tail widened from 6 to 16 um: 0.778 ns at ss_cold and
+  3.16 mV of sigma. A 6 um first tail gave 2.58 mV but took 0.93 ns for a
+  0.5 mV input at ss_cold, so its bit check failed.
+* Fingers under 0.6 um from the kit's generator carry Metal1, Metal2 and Via1
+  spacing errors between their gate and diffusion contacts, so every finger
+  is at least 0.6 um and weak devices take a longer L.
+* The first drawn comparators showed 3 to 17 mV of systematic offset at tt
+  (extracted): xp and xn differed by 0.38 fF, and clk coupled 1.8 fF into
+  outp against 0.85 fF into outn through the NMOS clock gates beside the
+  latch. Mirroring the p and n blocks about the common centroid, facing xp
+  to xn, vdd dummies between latch and input pair, a clk track of its own
+  under the NMOS row and a 4 um extension of the outn track brought it to
+  0.23 mV.
+* The drawn comparator routes every net through a track channel, which puts
+  about 26 fF on each latch output (1 fF was estimated) and 15 to 21 fF on
+  the detector nodes. Extracted, it decides no 3 mV input within the low
+  phase at ss_cold and ss_hot (0.521 ns at tt, 0.345 ns at ff_hot). A
+  narrower track pitch raised the load and a wider one did not lower it. A
+  compact latch core with local wiring (under about 4 fF on outp and outn)
+  is needed. Until then the channel simulates the comparator's schematic
+  with its estimated wire loads, and the drawn comparator's configuration
+  stays open (signoff/pending).
+
+14. Follower control latches and drawn wiring
+=============================================
+
+* With the four control latches, the follower benches' operating point
+  failed at ss_cold through gmin and source stepping. Skipping it left the
+  bias node charging for about 30 ns, which starved the sinks in the first
+  samples (THD -50.5 dBc at ss_cold, schematic). The follower benches now
+  put 10 Gohm on every node (rshunt), with which the operating point
+  converges. It leaks about 0.1 nA per node.
+* The first layout carried 50 to 150 fF on each phase line against the 3 fF
+  estimates. The sel_a latch's first inverter could not discharge sel_a_n in
+  time, A's top-plate switch never closed, and the opening read 1.57 ns at
+  ss_cold (extracted). The window buffer's first stage became a NAND with
+  phi_r_b, the phase drivers two to four times wider, the latch inverters
+  2/1 um, and each latch was placed with its inverters.
+* Each boost node carried about 35 fF of wiring, so the 97 fF input
+  bootstrap capacitor lifted the switch gate only to about 0.9 V and THD
+  read -4.3 dBc at ss_cold (extracted). The input bootstrap capacitors are
+  now 16 um (390 fF) and the top-plate ones 14 um (296 fF), each beside its
+  switch.
+* Launched a whole period ahead through the en_s latch, en_s_l fell right
+  after the sampling edge and cut short the clk-gated fast turn-off of the
+  input switch, so THD at ss_cold fell from -54.6 to -44.9 dBc (schematic).
+  The turn-off no longer waits for en_s (-48.9 dBc).
+* In the whole channel at ss_cold, the top plates are not grounded in reset:
+  the window path closes the top-plate switch about 0.57 ns after clk rises
+  and the bootstrapped gate needs another 0.3 ns, so the top plates stay
+  near 0.23 V (extracted). The sinks, on in track, still pull the outputs
+  to the new sample. Not fixed. A phi_r_b branch in the gate NOR slowed the
+  opening to 1.10 ns at ss_hot and was reverted. Driving the top-plate
+  bootstraps from phi_r_b directly is the next attempt.
+* The drawn follower draws 614 uA at tt in the channel (277 uA for the
+  schematic with its latches, 232 uA in the first cut), from the wider
+  drivers and bootstrap capacitors and about 2 pF of wiring. With it,
+  channel_power reads about 3.0 mW at tt against the 2.5 mW row. Not fixed.
+* sink_headroom is still missed (0.84 to 0.90 extracted). A DC run at ss_cold
+  with each sink fed from a 10 uA diode gives a ratio of sink current at
+  0.18 V to that at 0.40 V of 0.879 at L = 0.5 um and 1 um and 0.857 at
+  2 um, at the same W/L, so a longer or wider sink does not reach 0.95 at the
+  lowest output of 0.16 to 0.18 V. It needs a higher lowest output. No
+  attempt was simulated.
+
+15. Top-plate feedthrough of the drawn follower
+===============================================
+
+With the drawn follower, ENOB at tt fell from 7.12 bit (schematic follower)
+to 5.43 bit (extracted), and the codes showed errors of up to 1.5 LSB.
+The extraction held 13.3 fF from each follower output to its own top plate,
+from the interleaved source and drain fingers of the top-plate switch and
+their parallel stubs. While one sub-SAR converts, the other's reset and
+track move the follower outputs, and this coupling kicks a differential,
+signal-dependent error into the floating top plates. Removing these four
+capacitances from the extracted netlist gave 6.50 bit at tt, and adding
+equal capacitances from each output to the other side's top plates gave
+6.64 bit (channel deck at tt, one run each).
+
+Each top plate now has a 2.9 um cap_cmim (13.1 fF) to the other side's
+follower output, and the top-plate tracks lie next to the rows that they
+serve. The kit's TopMetal1 width rule does not allow a smaller capacitor,
+so the feedthrough is over-compensated by about 4.3 fF on A and 2.1 fF on
+B. The extra tracks lengthened every stub and slowed the top-plate opening
+at ss_hot from 0.877 to 0.954 ns. Normal track spacing gave 0.911 ns, and
+turn-off devices of the boosted gates widened from 8 to 10, 12 and 16 um gave
+0.904, 0.900 and 0.890 ns (signoff run of the follower's configuration,
+extracted). Dummy switches of the same geometry as the top-plate switches,
+cross-coupled, would match the feedthrough by construction and are the next
+step.
