@@ -329,7 +329,7 @@ so the feedthrough is over-compensated by about 4.3 fF on A and 2.1 fF on
 B. The extra tracks lengthened every stub and slowed the top-plate opening
 at ss_hot from 0.877 to 0.954 ns. Normal track spacing gave 0.911 ns, and
 turn-off devices of the boosted gates widened from 8 to 10, 12 and 16 um gave
-0.904, 0.900 and 0.890 ns (signoff run of the follower's configuration,
+0.904, 0.900 and 0.897 ns (signoff run of the follower's configuration,
 extracted). Dummy switches of the same geometry as the top-plate switches,
 cross-coupled, would match the feedthrough by construction and are the next
 step.
