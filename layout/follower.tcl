@@ -13,8 +13,8 @@ set ports {vdd vss vinp vinn clk en_r en_s sel_a sel_b topa_p topa_n topb_p topb
 # type, finger width, length, fingers, row, centre x (um), mirror, nets
 # (d g s b, or top and bottom plate).
 set devices {
-    MBOFF_A_P  nmos      8  0.13    2 1  -178.08 -      {boost_mid_a_p open_a vss vss}
-    MBOFFC_A_P nmos      8  0.13    2 1  -175.02 -      {boost_a_p vdd boost_mid_a_p vss}
+    MBOFF_A_P  nmos      4  0.13    2 1  -178.08 -      {boost_mid_a_p open_a vss vss}
+    MBOFFC_A_P nmos      4  0.13    2 1  -175.02 -      {boost_a_p vdd boost_mid_a_p vss}
     MBGND_A_P  nmos      1  0.13    1 1  -172.21 -      {boot_bot_a_p open_a_late vss vss}
     MBXG_A_P   nmos    0.5  0.13    1 1  -169.66 -      {boot_x_a_p boost_a_p boot_bot_a_p vss}
     MBXDN_A_P  nmos      2  0.13    1 1  -167.11 -      {boot_x_a_p gate_a boot_bot_a_p vss}
@@ -129,14 +129,12 @@ set devices {
     MBXDN_A_N  nmos      2  0.13    1 1   167.11 mirror {boot_x_a_n gate_a boot_bot_a_n vss}
     MBXG_A_N   nmos    0.5  0.13    1 1   169.66 mirror {boot_x_a_n boost_a_n boot_bot_a_n vss}
     MBGND_A_N  nmos      1  0.13    1 1   172.21 mirror {boot_bot_a_n open_a_late vss vss}
-    MBOFFC_A_N nmos      8  0.13    2 1   175.02 mirror {boost_a_n vdd boost_mid_a_n vss}
-    MBOFF_A_N  nmos      8  0.13    2 1   178.08 mirror {boost_mid_a_n open_a vss vss}
-    CNEUT_B_P  cmim   2.90     -    - 2  -185.00 -      {topb_p out_n}
-    CNEUT_A_P  cmim   2.90     -    - 2  -177.00 -      {topa_p out_n}
+    MBOFFC_A_N nmos      4  0.13    2 1   175.02 mirror {boost_a_n vdd boost_mid_a_n vss}
+    MBOFF_A_N  nmos      4  0.13    2 1   178.08 mirror {boost_mid_a_n open_a vss vss}
     CBOOT_A_P  cmim  14.00     -    - 2  -162.68 -      {boot_top_a_p boot_bot_a_p}
     CBOOT_B_P  cmim  14.00     -    - 2  -143.78 -      {boot_top_b_p boot_bot_b_p}
-    MBOFF_B_P  nmos      8  0.13    2 2  -132.50 -      {boost_mid_b_p open_b vss vss}
-    MBOFFC_B_P nmos      8  0.13    2 2  -129.44 -      {boost_b_p vdd boost_mid_b_p vss}
+    MBOFF_B_P  nmos      4  0.13    2 2  -132.50 -      {boost_mid_b_p open_b vss vss}
+    MBOFFC_B_P nmos      4  0.13    2 2  -129.44 -      {boost_b_p vdd boost_mid_b_p vss}
     MBGND_B_P  nmos      1  0.13    1 2  -126.64 -      {boot_bot_b_p open_b_late vss vss}
     MBXG_B_P   nmos    0.5  0.13    1 2  -124.09 -      {boot_x_b_p boost_b_p boot_bot_b_p vss}
     MBXDN_B_P  nmos      2  0.13    1 2  -121.54 -      {boot_x_b_p gate_b boot_bot_b_p vss}
@@ -200,12 +198,10 @@ set devices {
     MBXDN_B_N  nmos      2  0.13    1 2   121.54 mirror {boot_x_b_n gate_b boot_bot_b_n vss}
     MBXG_B_N   nmos    0.5  0.13    1 2   124.09 mirror {boot_x_b_n boost_b_n boot_bot_b_n vss}
     MBGND_B_N  nmos      1  0.13    1 2   126.64 mirror {boot_bot_b_n open_b_late vss vss}
-    MBOFFC_B_N nmos      8  0.13    2 2   129.44 mirror {boost_b_n vdd boost_mid_b_n vss}
-    MBOFF_B_N  nmos      8  0.13    2 2   132.50 mirror {boost_mid_b_n open_b vss vss}
+    MBOFFC_B_N nmos      4  0.13    2 2   129.44 mirror {boost_b_n vdd boost_mid_b_n vss}
+    MBOFF_B_N  nmos      4  0.13    2 2   132.50 mirror {boost_mid_b_n open_b vss vss}
     CBOOT_B_N  cmim  14.00     -    - 2   143.78 mirror {boot_top_b_n boot_bot_b_n}
     CBOOT_A_N  cmim  14.00     -    - 2   162.68 mirror {boot_top_a_n boot_bot_a_n}
-    CNEUT_A_N  cmim   2.90     -    - 2   177.00 mirror {topa_n out_p}
-    CNEUT_B_N  cmim   2.90     -    - 2   185.00 mirror {topb_n out_p}
 }
 
 # ------------------------------------------------------------------------------
@@ -218,15 +214,13 @@ set devices {
 # wider spaces against coupling.
 set tracks {
     0.8 1.0 {vss}
-    0.8 0.2 {topa_p topa_n}
     0.8 0.2 {phi_s}
     0.8 0.2 {phi_s_b}
     0.8 0.2 {gate_a}
     0.8 0.2 {phi_r_b}
     0.8 0.2 {window_n}
     0.8 0.2 {phi_r}
-    0.8 0.2 {out_p}
-    0.8 0.2 {out_n}
+    0.8 0.2 {out_p out_n}
     0.8 0.2 {window}
     0.8 0.2 {open_a}
     0.8 0.2 {clk_b}
@@ -236,7 +230,7 @@ set tracks {
     0.8 0.2 {hold_p hold_n}
     0.8 0.2 {clk}
     0.8 0.2 {boost_mid_a_n boost_mid_a_p open_a_late}
-    0.4 0.2 {boost_a_n boost_a_p rsto_n rsto_p sink_off}
+    0.4 0.2 {boost_a_n boost_a_p rsto_n rsto_p sink_off topa_n topa_p}
     0.4 0.2 {boot_bot_a_n boot_bot_a_p open_b_late sink_n sink_p}
     0.4 0.2 {boot_top_a_n boot_top_a_p sink_on}
     0.4 0.2 {bias boot_x_a_n boot_x_a_p}
@@ -248,10 +242,9 @@ set tracks {
     0.4 0.2 {boost_b_p boost_mid_b_n boot_x_b_n en_r en_r_xb en_s en_s_xb sel_a_x sel_b sel_b_fb}
     0.4 0.2 {boost_mid_b_p boot_top_b_n boot_x_b_p en_r_x en_s_x late_2 sel_b_n}
     0.4 0.2 {boot_bot_b_n boot_bot_b_p clk_l_b late_1 late_3}
-    0.4 0.2 {boost_b_n boot_top_b_p sel_a_n sel_b_x}
+    0.4 0.2 {boost_b_n boot_top_b_p sel_a_n sel_b_x topb_n topb_p}
     0.8 0.2 {en_r_l}
     0.8 0.2 {en_s_l}
-    0.8 0.2 {topb_p topb_n}
     0.8 1.0 {vdd}
 }
 
@@ -389,15 +382,14 @@ proc mos {name type finger length fingers row x mirror nets} {
 
 # MIM capacitor in row 2. The top plate is taken out on TopMetal1 to a
 # TopVia1 below and beside the plate, the bottom plate straight down on Metal5.
-proc cmim {name size length x mirror nets} {
+proc cmim {name size x mirror nets} {
     global row_base via_top
     lassign $nets top bottom
     set size [expr {double($size)}]
-    set length [expr {$length eq "-" ? $size : double($length)}]
     set side [expr {$mirror ? -1 : 1}]
-    set plate [expr {$length / 2 + 0.6}]
+    set plate [expr {$size / 2 + 0.6}]
     set y [expr {$row_base(2) + 2.4 + $plate}]
-    set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $length]
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size]
     place $cell $name $x $y
 
     set xt [expr {$x - $side * ($plate + 1.0)}]
@@ -441,7 +433,7 @@ set row_base(2) [expr {$y + 0.5}]
 set stubs {}
 foreach {name kind finger length fingers row x mirror nets} $devices {
     if {$kind eq "cmim"} {
-        cmim $name $finger $length $x [expr {$mirror eq "mirror"}] $nets
+        cmim $name $finger $x [expr {$mirror eq "mirror"}] $nets
     } else {
         mos $name $kind $finger $length $fingers $row $x [expr {$mirror eq "mirror"}] $nets
     }
