@@ -105,14 +105,15 @@ xsmall_n vdd  clock_drive  enable_drive  flip  ck_small_n  dp_small_n  dn_small_
 
 .control
 save vdd topa_p topa_n
-tran 5p 4n
+tran 5p 20n
 
-* A's top plates are held from the opening of their switch (under 0.9 ns
-* after the sampling edge at 2 ns) until A's next reset at 8 ns.
+* The enables are launched a whole period ahead, so A first tracks from 17 ns.
+* Its top plates are held from the opening of their switch (under 0.9 ns
+* after the sampling edge at 18 ns) until A's next reset at 24 ns.
 let plate_p = -1
 let plate_n = -1
-meas tran plate_p avg v(topa_p) from=3.4n to=3.9n > /dev/null
-meas tran plate_n avg v(topa_n) from=3.4n to=3.9n > /dev/null
+meas tran plate_p avg v(topa_p) from=19.4n to=19.9n > /dev/null
+meas tran plate_n avg v(topa_n) from=19.4n to=19.9n > /dev/null
 let held_cm = (plate_p + plate_n)/2
 if held_cm < 0.1 or held_cm > 0.7
   echo "error: follower held the top plates at $&held_cm V"
