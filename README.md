@@ -23,17 +23,17 @@ biela-track is one channel of a time-interleaved SAR ADC on IHP SG13G2. It resol
 
 The tables below hold the specification's rows with the best figure found so far. Each figure names the run that made it and whether it comes from the schematic, the extracted layout or the model. Rows that are not met or not built stand in `signoff/pending`, with the cells and faults not built yet.
 
-All figures are from the schematic with estimated wire loads; no layout is drawn yet, so none is extracted and none is from the model. The runs were made on 2026-12-20 with `signoff sim signoff/channel.toml BENCH --corner C` (one bench at one corner) or `signoff run signoff/channel.toml` (the whole configuration, in `.ci/run` on a clean clone), from the sources in this repository; the clean-clone run gave the same figures as the single-bench runs in the table.
+The follower is drawn (`layout/follower.tcl`), and every channel bench simulates its extracted netlist. The comparator is drawn too, but its drawn latch is too slow at the slow corners, so the channel still simulates the comparator's schematic with its estimated wire loads, and the cdac stays a schematic with its wire loads. "Extracted" below therefore means the extracted follower with the schematic comparator and cdac. The figures come from `signoff run signoff/channel.toml` in `.ci/run` on a clean clone (2026-12-20), unless another run is named.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | run | status |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
-| enob_typical | >= 5.5 bit at tt | 7.06 | | | | `signoff sim ... channel --corner tt` | met |
-| enob_corners | >= 5.0 bit | 7.06 | 5.31 | 6.78 | 6.83 | `signoff sim ... channel --corner C` | met on the schematic; to be held on the extracted core |
-| enob_stretch | >= 5.8 bit at tt (stretch) | 7.06 | | | | `signoff sim ... channel --corner tt` | met |
-| channel_power | <= 2.5 mW at tt | 1.93 | | | | `signoff sim ... channel --corner tt`: 1.10 mW analog plus 0.83 mW logic from OpenSTA on the synthesised netlist, without a clock tree | met |
-| follower_thd | <= -45 dBc | -66.7 | -54.8 | -64.6 | -65.3 | `signoff sim ... follower --corner C` | met |
-| comparator_delay | <= 0.9 ns | 0.454 | 1.007 | 0.813 | 0.343 | `signoff run`, comparator bench | missed at ss_cold, pending |
-| comparator_offset | sigma <= 4.0 mV, 50 samples at tt | 3.38 | | | | `signoff run`, offset bench | met |
+| enob_typical | >= 5.5 bit at tt | 5.47 | | | | extracted follower; @SCH_TT@ bit with the follower's schematic (`signoff sim ... channel --corner tt --schematic`) | @ENOB_TYP_STATUS@ |
+| enob_corners | >= 5.0 bit | 5.47 | 4.56 | 4.83 | 3.69 | extracted follower | missed at the slow and fast corners, pending |
+| enob_stretch | >= 5.8 bit at tt (stretch) | 5.47 | | | | extracted follower | missed (stretch, gates nothing) |
+| channel_power | <= 2.5 mW at tt | 3.17 | | | | extracted follower: 2.19 mW analog plus 0.98 mW logic from OpenSTA on the synthesised netlist, without a clock tree | missed, pending |
+| follower_thd | <= -45 dBc | @THD_TT@ | @THD_SSC@ | @THD_SSH@ | @THD_FF@ | extracted | @THD_STATUS@ |
+| comparator_delay | <= 0.9 ns | @CD_TT@ | @CD_SSC@ | @CD_SSH@ | @CD_FF@ | schematic with wire loads, each corner's own common-mode range | @CD_STATUS@ |
+| comparator_offset | sigma <= 4.0 mV, 50 samples at tt | @OFF@ | | | | schematic with wire loads | @OFF_STATUS@ |
 | model_sndr | >= 34 dB | | | | | | not built, pending |
 | model_agreement | within 0.5 bit at tt | | | | | | not built, pending |
 | logic_code_errors | 0 | | | | | | not built, pending |
@@ -41,15 +41,23 @@ All figures are from the schematic with estimated wire loads; no layout is drawn
 | logic_setup_slack, logic_hold_slack | >= 0 ns | | | | | | not built (no routed flow yet), pending |
 | logic_route_violations | 0 | | | | | | not built, pending |
 
-Rows of the project's own configuration, from the design review:
+Rows of the project's own configuration, from the design reviews:
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | run | status |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
-| top_plate_open | <= 0.9 ns | 0.535 | 0.865 | 0.856 | 0.371 | `signoff sim ... phases --corner C` | met |
-| sink_headroom | >= 0.95 | 0.895 | 0.818 | 0.892 | 0.919 | `signoff sim ... follower --corner C` | missed, pending |
-| reference_error | <= 1.5 mV | 1.26 | 3.60 | 2.62 | 1.39 | `signoff sim ... channel --corner C` | missed at ss_cold and ss_hot, pending |
+| top_plate_open | <= 0.9 ns | @TO_TT@ | @TO_SSC@ | @TO_SSH@ | @TO_FF@ | extracted | @TO_STATUS@ |
+| sink_headroom | >= 0.95 | @SK_TT@ | @SK_SSC@ | @SK_SSH@ | @SK_FF@ | extracted | missed, pending |
+| reference_error | <= 1.5 mV | 1.77 | 4.68 | 3.14 | 2.66 | extracted follower | missed, pending |
+| subsar_bit_errors | 0 | @SB_TT@ | @SB_SSC@ | @SB_SSH@ | @SB_FF@ | schematic, 192 cases at every corner | @SB_STATUS@ |
 
-The one-bit loop (`make loop`, schematic) stores the right bit for residues of plus and minus 3 mV and 30 mV at ss_hot and ss_cold, and does not set the next bit's latch; the top plates settle within 1.5 mV in 1.68 ns (ss_cold) and 1.72 ns (ss_hot) after the evaluation edge. The whole-channel transient took 8 min 20 s at ss_cold on one thread.
+The drawn cells have configurations of their own, `signoff/follower.toml` and `signoff/comparator.toml`, each with the four corners and one row on the block alone.
+
+| cell | DRC | LVS | row | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|---|---|
+| follower (25,750 um2) | clean | match | follower_open <= 0.9 ns | 0.341 | @FO_SSC@ | 0.897 | @FO_FF@ | signed off (SIGNOFF PASS) |
+| comparator (5,129 um2) | clean | devices matched by netgen, refused while the schematic keeps its wire loads | block_delay <= 0.9 ns | 0.521 | none | none | 0.345 | open, pending |
+
+The drawn follower costs ENOB and power in the channel. Its top-plate switches coupled about 13 fF from each follower output into their own top plates, and cross-coupled capacitors now compensate most of it (design notes, note 15). It also draws 614 uA at tt against 277 uA for its schematic. The channel's ENOB at tt was 7.12 bit with the follower's schematic before the compensation (`signoff sim signoff/channel.toml channel --corner tt --schematic`). The one-bit loop and the sub-SAR bench hold at the crossed corners that were run (`make crossed`, design notes, note 16).
 
 ## 2. Set-up
 
