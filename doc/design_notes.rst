@@ -313,7 +313,7 @@ unless it says extracted.
 
 With the drawn follower, ENOB at tt fell from 7.12 bit (schematic follower)
 to 5.43 bit (extracted), and the codes showed errors of up to 1.5 LSB.
-The extraction held 13.3 fF from each follower output to its own top plate,
+The extraction holds 13.3 fF from each follower output to its own top plate,
 from the interleaved source and drain fingers of the top-plate switch and
 their parallel stubs. While one sub-SAR converts, the other's reset and
 track move the follower outputs, and this coupling kicks a differential,
@@ -322,14 +322,60 @@ capacitances from the extracted netlist gave 6.50 bit at tt, and adding
 equal capacitances from each output to the other side's top plates gave
 6.64 bit (channel deck at tt, one run each).
 
-Each top plate now has a 2.9 um cap_cmim (13.1 fF) to the other side's
-follower output, and the top-plate tracks lie next to the rows that they
-serve. The kit's TopMetal1 width rule does not allow a smaller capacitor,
-so the feedthrough is over-compensated by about 4.3 fF on A and 2.1 fF on
-B. The extra tracks lengthened every stub and slowed the top-plate opening
-at ss_hot from 0.877 to 0.954 ns. Normal track spacing gave 0.911 ns, and
-turn-off devices of the boosted gates widened from 8 to 10, 12 and 16 um gave
-0.904, 0.900 and 0.897 ns (signoff run of the follower's configuration,
-extracted). Dummy switches of the same geometry as the top-plate switches,
-cross-coupled, would match the feedthrough by construction and are the next
-step.
+A 2.9 um cap_cmim (13.1 fF) from each top plate to the other side's follower
+output was then drawn, with the top-plate tracks moved next to the rows
+that they serve. The kit's TopMetal1 width rule allows no smaller capacitor,
+so the feedthrough was over-compensated by about 4.3 fF on A and 2.1 fF on
+B. The channel read 5.47 bit at tt, 4.83 at ss_hot and 3.69 at ff_hot, the
+codes alternated by about 0.8 LSB between A and B, and the follower benches'
+operating point failed at ss_cold (``.ci/run`` on a clean clone). The extra
+tracks also slowed the top-plate opening at ss_hot from 0.877 to 0.954 ns,
+and turn-off devices widened from 8 to 16 um brought it back to 0.897 ns
+(follower configuration, extracted). The capacitors were taken out again and
+the first drawn follower is the one in use. Dummy switches of the same
+geometry as the top-plate switches, cross-coupled and placed beside them,
+would match the feedthrough by construction and are the next attempt.
+
+16. Comparator kickback in the channel at ss_cold
+=================================================
+
+In the whole channel at ss_cold (schematic, logic delay 1.0 ns), comparator A
+decided bit 1 on the wrong side with a residue of +7.2 mV. At the falling
+clk edge the input pair kicked the floating top plates by -11 mV
+differentially and +55 mV in common mode, and the decision came 0.9 ns
+later on the side of the kick. The differential part depends on the DAC's
+state, because the caps still on vref sit behind the cdac's resistive
+reference switches and the switched caps on ground do not, so the kick is
+code dependent. An 8 mV residue of sub-SAR B stayed undecided in the same
+run. The comparator then had its tail opened fully on the clk edge. The
+present comparator opens its main tail two gate delays later again (note
+13), which softens the kick. The comparator bench drives symmetric top
+plates through 10 kohm and cannot show this case. Not fixed.
+
+17. Run times and crossed corners
+=================================
+
+The extracted whole-channel run (drawn follower, schematic comparator and
+cdac) took 10 min 26 s at tt and 10 min 36 s at ss_cold on one thread, with
+three to four other ngspice runs sharing the machine (``signoff sim
+signoff/channel.toml channel --corner C``), inside the 12 minutes asked
+for. The control latches and the default decision bring the deck to about
+1,250 MOS devices.
+
+``make crossed`` runs each block's shortest bench at the crossings of the
+specification's ranges (signoff/sweeps/crossed.toml). With the follower
+drawn with cross-coupled capacitors (note 15), the results were:
+
+* The one-bit loop stored the right bit for residues of plus and minus 3 mV
+  and 30 mV at ff_low_hot (1.08 V, 85 C), ss_high_cold (1.32 V, -20 C),
+  ss_cold_bcs and ff_hot_wcs, with the next bit untouched and the top plates
+  settled in 1.59 to 1.73 ns.
+* The phases bench read 0.498 ns at ff_low_hot and 0.342 ns at ff_hot_wcs,
+  and its operating point failed at ss_high_cold and ss_cold_bcs, the same
+  failure as the follower benches at ss_cold with that follower.
+* The comparator bench read the follower's common mode before A's first
+  track and stopped at every crossed corner. The bench was mended, and the
+  comparator was not run again at the crossed corners.
+
+The crossed corners were not run again with the first drawn follower that is
+now in use.
