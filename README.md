@@ -27,10 +27,10 @@ The follower is drawn (`layout/follower.tcl`), and every channel bench simulates
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
-| enob_typical | >= 5.5 bit at tt | 5.47 | | | | extracted follower; @SCH_TT@ bit with the follower's schematic (`signoff sim ... channel --corner tt --schematic`) | @ENOB_TYP_STATUS@ |
-| enob_corners | >= 5.0 bit | 5.47 | 4.56 | 4.83 | 3.69 | extracted follower | missed at the slow and fast corners, pending |
-| enob_stretch | >= 5.8 bit at tt (stretch) | 5.47 | | | | extracted follower | missed (stretch, gates nothing) |
-| channel_power | <= 2.5 mW at tt | 3.17 | | | | extracted follower: 2.19 mW analog plus 0.98 mW logic from OpenSTA on the synthesised netlist, without a clock tree | missed, pending |
+| enob_typical | >= 5.5 bit at tt | 5.38 | | | | extracted follower; 7.36 bit with the follower's schematic (`signoff sim ... channel --corner tt --schematic`) | missed extracted, met on the schematic, pending |
+| enob_corners | >= 5.0 bit | 5.38 | 4.43 | 4.64 | 3.08 | extracted follower | missed at the slow and fast corners, pending |
+| enob_stretch | >= 5.8 bit at tt (stretch) | 5.38 | | | | extracted follower; 7.36 bit with the follower's schematic | missed extracted (stretch, gates nothing) |
+| channel_power | <= 2.5 mW at tt | 3.09 | | | | extracted follower: 2.11 mW analog plus 0.98 mW logic from OpenSTA on the synthesised netlist, without a clock tree; 2.75 mW with the follower's schematic | missed, pending |
 | follower_thd | <= -45 dBc | @THD_TT@ | @THD_SSC@ | @THD_SSH@ | @THD_FF@ | extracted | @THD_STATUS@ |
 | comparator_delay | <= 0.9 ns | @CD_TT@ | @CD_SSC@ | @CD_SSH@ | @CD_FF@ | schematic with wire loads, each corner's own common-mode range | @CD_STATUS@ |
 | comparator_offset | sigma <= 4.0 mV, 50 samples at tt | @OFF@ | | | | schematic with wire loads | @OFF_STATUS@ |
@@ -47,7 +47,7 @@ Rows of the project's own configuration, from the design reviews:
 |---|---|---|---|---|---|---|---|
 | top_plate_open | <= 0.9 ns | @TO_TT@ | @TO_SSC@ | @TO_SSH@ | @TO_FF@ | extracted | @TO_STATUS@ |
 | sink_headroom | >= 0.95 | @SK_TT@ | @SK_SSC@ | @SK_SSH@ | @SK_FF@ | extracted | missed, pending |
-| reference_error | <= 1.5 mV | 1.77 | 4.68 | 3.14 | 2.66 | extracted follower | missed, pending |
+| reference_error | <= 1.5 mV | 1.68 | 4.46 | 2.85 | 2.46 | extracted follower | missed, pending |
 | subsar_bit_errors | 0 | @SB_TT@ | @SB_SSC@ | @SB_SSH@ | @SB_FF@ | schematic, 192 cases at every corner | @SB_STATUS@ |
 
 The drawn cells have configurations of their own, `signoff/follower.toml` and `signoff/comparator.toml`, each with the four corners and one row on the block alone.
@@ -57,7 +57,7 @@ The drawn cells have configurations of their own, `signoff/follower.toml` and `s
 | follower (25,750 um2) | clean | match | follower_open <= 0.9 ns | 0.341 | @FO_SSC@ | 0.897 | @FO_FF@ | signed off (SIGNOFF PASS) |
 | comparator (5,129 um2) | clean | devices matched by netgen, refused while the schematic keeps its wire loads | block_delay <= 0.9 ns | 0.521 | none | none | 0.345 | open, pending |
 
-The drawn follower costs ENOB and power in the channel. Its top-plate switches couple about 13 fF from each follower output into their own top plates, so the other sub-SAR's reset and track kick signal-dependent errors into the converting one (design notes, note 15), and it draws 614 uA at tt against 277 uA for its schematic. The channel's ENOB at tt is 7.12 bit with the follower's schematic (`signoff sim signoff/channel.toml channel --corner tt --schematic`). The one-bit loop held at the four crossed corners of `make crossed`, which was run with an earlier follower (design notes, note 17).
+The drawn follower costs ENOB and power in the channel. Its top-plate switches couple about 13 fF from each follower output into their own top plates, so the other sub-SAR's reset and track kick signal-dependent errors into the converting one (design notes, note 15), and it draws 614 uA at tt against 277 uA for its schematic. The channel's ENOB at tt is 7.36 bit with the follower's schematic (`signoff sim signoff/channel.toml channel --corner tt --schematic`). The one-bit loop held at the four crossed corners of `make crossed`, which was run with an earlier follower (design notes, note 17).
 
 ## 2. Set-up
 
