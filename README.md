@@ -23,7 +23,7 @@ biela-track is one channel of a time-interleaved SAR ADC on IHP SG13G2. It resol
 
 The tables below hold the specification's rows with the best figure found so far. Each figure names the run that made it and whether it comes from the schematic, the extracted layout or the model. Rows that are not met or not built stand in `signoff/pending`, with the cells and faults not built yet.
 
-The follower is drawn (`layout/follower.tcl`), and every channel bench simulates its extracted netlist. The comparator is drawn too, but its drawn latch is too slow at the slow corners, so the channel still simulates the comparator's schematic with its estimated wire loads, and the cdac stays a schematic with its wire loads. "Extracted" below therefore means the extracted follower with the schematic comparator and cdac. The figures come from `signoff run signoff/channel.toml` in `.ci/run` on a clean clone (2026-12-20), unless another run is named.
+The follower is drawn (`layout/follower.tcl`), and every channel bench simulates its extracted netlist. The comparator is drawn too, but its drawn latch is too slow at the slow corners, so the channel still simulates the comparator's schematic with its estimated wire loads, and the cdac stays a schematic with its wire loads. "Extracted" below therefore means the extracted follower with the schematic comparator and cdac. The channel figures come from `signoff run signoff/channel.toml` in `.ci/run` on a clean clone (2026-12-20). The block figures name their single-bench run (`signoff sim signoff/channel.toml BENCH --corner C`), made on the same cells.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
@@ -31,9 +31,9 @@ The follower is drawn (`layout/follower.tcl`), and every channel bench simulates
 | enob_corners | >= 5.0 bit | 5.38 | 4.43 | 4.64 | 3.08 | extracted follower | missed at the slow and fast corners, pending |
 | enob_stretch | >= 5.8 bit at tt (stretch) | 5.38 | | | | extracted follower; 7.36 bit with the follower's schematic | missed extracted (stretch, gates nothing) |
 | channel_power | <= 2.5 mW at tt | 3.09 | | | | extracted follower: 2.11 mW analog plus 0.98 mW logic from OpenSTA on the synthesised netlist, without a clock tree; 2.75 mW with the follower's schematic | missed, pending |
-| follower_thd | <= -45 dBc | @THD_TT@ | @THD_SSC@ | @THD_SSH@ | @THD_FF@ | extracted | @THD_STATUS@ |
-| comparator_delay | <= 0.9 ns | @CD_TT@ | @CD_SSC@ | @CD_SSH@ | @CD_FF@ | schematic with wire loads, each corner's own common-mode range | @CD_STATUS@ |
-| comparator_offset | sigma <= 4.0 mV, 50 samples at tt | @OFF@ | | | | schematic with wire loads | @OFF_STATUS@ |
+| follower_thd | <= -45 dBc | -66.5 | -46.7 | -53.9 | -63.1 | extracted, `signoff sim ... follower --corner C` | met |
+| comparator_delay | <= 0.9 ns | 0.421 | 0.778 | 0.719 | 0.283 | schematic with wire loads, each corner's own common-mode range, `signoff sim ... comparator --corner C`; 1.014 ns at ss_cold with 0.45 V (note) | met on the schematic |
+| comparator_offset | sigma <= 4.0 mV, 50 samples at tt | 3.16 | | | | schematic with wire loads | met on the schematic |
 | model_sndr | >= 34 dB | | | | | | not built, pending |
 | model_agreement | within 0.5 bit at tt | | | | | | not built, pending |
 | logic_code_errors | 0 | | | | | | not built, pending |
@@ -45,16 +45,16 @@ Rows of the project's own configuration, from the design reviews:
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
-| top_plate_open | <= 0.9 ns | @TO_TT@ | @TO_SSC@ | @TO_SSH@ | @TO_FF@ | extracted | @TO_STATUS@ |
-| sink_headroom | >= 0.95 | @SK_TT@ | @SK_SSC@ | @SK_SSH@ | @SK_FF@ | extracted | missed, pending |
+| top_plate_open | <= 0.9 ns | 0.499 | 0.820 | 0.876 | 0.342 | extracted, `signoff sim ... phases --corner C` | met |
+| sink_headroom | >= 0.95 | 0.900 | 0.874 | 0.894 | 0.842 | extracted, `signoff sim ... follower --corner C` | missed, pending |
 | reference_error | <= 1.5 mV | 1.68 | 4.46 | 2.85 | 2.46 | extracted follower | missed, pending |
-| subsar_bit_errors | 0 | @SB_TT@ | @SB_SSC@ | @SB_SSH@ | @SB_FF@ | schematic, 192 cases at every corner | @SB_STATUS@ |
+| subsar_bit_errors | 0 | 0 | 0 | 0 | 0 | schematic, 192 cases at every corner, `signoff sim ... subsar --corner C` | met |
 
 The drawn cells have configurations of their own, `signoff/follower.toml` and `signoff/comparator.toml`, each with the four corners and one row on the block alone.
 
 | cell | DRC | LVS | row | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|---|
-| follower (25,750 um2) | clean | match | follower_open <= 0.9 ns | 0.341 | @FO_SSC@ | 0.897 | @FO_FF@ | signed off (SIGNOFF PASS) |
+| follower (21,830 um2) | clean | match | follower_open <= 0.9 ns | 0.499 | 0.821 | 0.877 | 0.342 | signed off (SIGNOFF PASS) |
 | comparator (5,129 um2) | clean | devices matched by netgen, refused while the schematic keeps its wire loads | block_delay <= 0.9 ns | 0.521 | none | none | 0.345 | open, pending |
 
 The drawn follower costs ENOB and power in the channel. Its top-plate switches couple about 13 fF from each follower output into their own top plates, so the other sub-SAR's reset and track kick signal-dependent errors into the converting one (design notes, note 15), and it draws 614 uA at tt against 277 uA for its schematic. The channel's ENOB at tt is 7.36 bit with the follower's schematic (`signoff sim signoff/channel.toml channel --corner tt --schematic`). The one-bit loop held at the four crossed corners of `make crossed`, which was run with an earlier follower (design notes, note 17).
