@@ -32,7 +32,7 @@ The follower is drawn (`layout/follower.tcl`), and every channel bench simulates
 | enob_stretch | >= 5.8 bit at tt (stretch) | 5.38 | | | | extracted follower; 7.36 bit with the follower's schematic | missed extracted (stretch, gates nothing) |
 | channel_power | <= 2.5 mW at tt | 3.09 | | | | extracted follower: 2.11 mW analog plus 0.98 mW logic from OpenSTA on the synthesised netlist, without a clock tree; 2.75 mW with the follower's schematic | missed, pending |
 | follower_thd | <= -45 dBc | -66.5 | -46.7 | -53.9 | -63.1 | extracted, `signoff sim ... follower --corner C` | met |
-| comparator_delay | <= 0.9 ns | 0.421 | 0.778 | 0.719 | 0.283 | schematic with wire loads, each corner's own common-mode range, `signoff sim ... comparator --corner C`; 1.014 ns at ss_cold with 0.45 V (note) | met on the schematic |
+| comparator_delay | <= 0.9 ns | 0.421 | 0.778 | 0.719 | 0.283 | schematic with wire loads, each corner's own common-mode range, `signoff sim ... comparator --corner C` before the cdac's clk was tied to vdd in that bench; 1.014 ns at ss_cold with 0.45 V (note) | withheld in `.ci/run`: the bench's 0.5 mV bit check fails with the tied cdac, pending |
 | comparator_offset | sigma <= 4.0 mV, 50 samples at tt | 3.16 | | | | schematic with wire loads | met on the schematic |
 | model_sndr | >= 34 dB | | | | | | not built, pending |
 | model_agreement | within 0.5 bit at tt | | | | | | not built, pending |
