@@ -378,4 +378,6 @@ drawn with cross-coupled capacitors (note 15), the results were:
   comparator was not run again at the crossed corners.
 
 The crossed corners were not run again with the first drawn follower that is
-now in use.
+now in use. The time of a whole ``.ci/run`` on 8 cores was not measured for the
+present design: the clean-clone runs of this state were stopped before their
+end.

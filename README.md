@@ -78,7 +78,7 @@ The runs below are too long for CI or feed other documents, so they are make tar
 | `make crossed` | each block's shortest bench at the crossings of the supply, temperature, process and passive corners |
 | `make pictures` | the layout pictures in `doc/images/` |
 
-`.ci/run` installs its packages, runs `make check` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails unless every configuration ends SIGNOFF PASS or SIGNOFF OPEN. On 8 cores the whole run took 27 minutes, 25 of them in the sign-off's benches; on fewer cores it takes longer, as the benches run side by side.
+`.ci/run` installs its packages, runs `make check` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails unless every configuration ends SIGNOFF PASS or SIGNOFF OPEN. The last clean-clone run of the present design was stopped before its end, so its total time was not measured. The channel's extracted runs take about 10.5 minutes each on one thread, and the 50 offset samples and the follower benches run beside them on 8 cores.
 
 ## 3. Tools
 
