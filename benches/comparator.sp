@@ -69,10 +69,16 @@ xclear     clr clear_source vdd 0 sg13g2_buf_1
 * and rises after the rising edge that precedes the first evaluation.
 vpointer   pointer_source 0 pwl(0 0 2.2n 0 2.25n {vdd})
 xpointer   ptr6 pointer_source vdd 0 sg13g2_buf_1
-* The cdac only loads dp and dn here. Its clk pin sits at vdd, which holds
-* its control latches open and keeps its clock load off this bench's buffer.
+* The cdac loads dp and dn and takes the comparator's clk, as in a sub-SAR,
+* so its control latches and default pulse run as they do there.
 xdac vdd 0 vref top_p top_n dp dn clr ptr6 0 0 0 0 0 0
-+ bit6 bit5 bit4 bit3 bit2 bit1 bit0 tie cdac
++ bit6 bit5 bit4 bit3 bit2 bit1 bit0 clk cdac
+
+* Bit latches cleared
+.nodeset v(xdac.q_p0)=0 v(xdac.qb_p0)={vdd} v(xdac.q_p1)=0 v(xdac.qb_p1)={vdd} v(xdac.q_p2)=0 v(xdac.qb_p2)={vdd} v(xdac.q_p3)=0 v(xdac.qb_p3)={vdd}
+.nodeset v(xdac.q_p4)=0 v(xdac.qb_p4)={vdd} v(xdac.q_p5)=0 v(xdac.qb_p5)={vdd} v(xdac.q_p6)=0 v(xdac.qb_p6)={vdd}
+.nodeset v(xdac.q_n0)=0 v(xdac.qb_n0)={vdd} v(xdac.q_n1)=0 v(xdac.qb_n1)={vdd} v(xdac.q_n2)=0 v(xdac.qb_n2)={vdd} v(xdac.q_n3)=0 v(xdac.qb_n3)={vdd}
+.nodeset v(xdac.q_n4)=0 v(xdac.qb_n4)={vdd} v(xdac.q_n5)=0 v(xdac.qb_n5)={vdd} v(xdac.q_n6)=0 v(xdac.qb_n6)={vdd}
 
 .ends testcase
 
@@ -93,11 +99,13 @@ xsmall_p vdd  clock_drive  enable_drive  flip  ck_small_p  dp_small_p  dn_small_
 xsmall_n vdd  clock_drive  enable_drive  flip  ck_small_n  dp_small_n  dn_small_n  q_small_n   qb_small_n  bit_small_n
 + testcase level={vcm_high} sign=-1 vrefdc={vrefdc} vtop={vtop} vdiff={vsmall}
 
-* Start every SR latch on the wrong side, so each case must flip it.
-.ic v(q_low_p)=0 v(qb_low_p)={vdd} v(q_high_p)=0 v(qb_high_p)={vdd}
-.ic v(q_note_p)=0 v(qb_note_p)={vdd} v(q_small_p)=0 v(qb_small_p)={vdd}
-.ic v(q_low_n)={vdd} v(qb_low_n)=0 v(q_high_n)={vdd} v(qb_high_n)=0
-.ic v(q_note_n)={vdd} v(qb_note_n)=0 v(q_small_n)={vdd} v(qb_small_n)=0
+* Start every SR latch on the wrong side, so each case must flip it. These
+* are nodesets, because forced initial conditions on them stopped the
+* operating point at ss_cold, and the run checks the start below.
+.nodeset v(q_low_p)=0 v(qb_low_p)={vdd} v(q_high_p)=0 v(qb_high_p)={vdd}
+.nodeset v(q_note_p)=0 v(qb_note_p)={vdd} v(q_small_p)=0 v(qb_small_p)={vdd}
+.nodeset v(q_low_n)={vdd} v(qb_low_n)=0 v(q_high_n)={vdd} v(qb_high_n)=0
+.nodeset v(q_note_n)={vdd} v(qb_note_n)=0 v(q_small_n)={vdd} v(qb_small_n)=0
 
 * ------------------------------------------------------------------------------
 * Held common mode of the follower
@@ -105,7 +113,7 @@ xsmall_n vdd  clock_drive  enable_drive  flip  ck_small_n  dp_small_n  dn_small_
 
 .control
 save vdd topa_p topa_n
-tran 5p 20n
+tran 20p 20n
 
 * The enables are launched a whole period ahead, so A first tracks from 17 ns.
 * Its top plates are held from the opening of their switch (under 0.9 ns
@@ -142,15 +150,27 @@ let half = level/2
 let errors = 0
 let held_errors = 0
 let bit_errors = 0
-let index = 0
 let worst = 0
 let worst_note = 0
 let note_missing = 0
 let worst_clear = 0
 
+* Latches on the wrong side at the start
+let index = 0
+foreach case low_p high_p note_p low_n high_n note_n
+  let start_q = -1
+  meas tran start_q find v(q_{$case}) at=0.5n > /dev/null
+  if (index lt 3 and start_q > half/2) or (index ge 3 and start_q < 3*half/2)
+    echo "error: $case latch did not start on the wrong side"
+    let errors = errors + 1
+  end
+  let index = index + 1
+end
+
 * The cases named _p start with inp above inn and those named _n with inn
 * above inp. The second decision has the other sign. The enabled falling
 * clock edges are near 3 and 5 ns.
+let index = 0
 foreach case low_p high_p note_p low_n high_n note_n
   * The 0.45 V cases are a note beside the row, so they void nothing.
   let noted = 0

@@ -56,13 +56,11 @@ xbuffer_b   sel_b sel_b_source vdd vss sg13g2_buf_4
 
 * The operating point starts in A's reset from these levels. With the control
 * latches it converges at ss_cold only with a 10 Gohm shunt on every node,
-* which leaks about 0.1 nA and moves a held sample by microvolts. With the
-* drawn follower the first Newton solve at ss_cold runs away; noopiter starts
-* from gmin stepping instead, which converges.
+* which leaks about 0.1 nA and moves a held sample by microvolts.
 .nodeset v(clk)={vdd} v(en_r)={vdd} v(en_s)=0 v(sel_a)={vdd} v(sel_b)=0
 .nodeset v(topb_p)=0 v(topb_n)=0
 .nodeset v(x1.en_r_x)={vdd} v(x1.en_r_l)={vdd} v(x1.en_s_x)=0 v(x1.en_s_l)=0
 .nodeset v(x1.sel_a_x)={vdd} v(x1.sel_a_n)=0 v(x1.sel_b_x)=0 v(x1.sel_b_n)={vdd}
-.option rshunt=1e10 noopiter
+.option rshunt=1e10
 
 x1 vdd_f vss vinp vinn clk en_r en_s sel_a sel_b topa_p topa_n topb_p topb_n follower

@@ -381,3 +381,27 @@ The crossed corners were not run again with the first drawn follower that is
 now in use. The time of a whole ``.ci/run`` on 8 cores was not measured for the
 present design: the clean-clone runs of this state were stopped before their
 end.
+
+18. Operating point of the benches around the drawn follower
+============================================================
+
+In the first whole ``.ci/run`` with the drawn follower (clean clone), the
+operating point of the follower, phases and comparator benches failed at
+ss_cold through gmin and source stepping, so top_plate_open had no value
+there and the window-width fault could catch nothing. Starting from gmin
+stepping (noopiter) mended ss_cold but broke the comparator bench at ss_hot.
+The cause was the two cdacs that load the follower: with clr and ptr low,
+each of their 28 bit latches is bistable and had no starting state. The
+follower setup now sets them cleared by nodesets, and the operating point
+converges at every corner (phases bench 0.820 ns at ss_cold, follower bench
+THD -46.7 dBc at ss_cold, extracted follower).
+
+The comparator bench forced its SR latches to the wrong side with initial
+conditions, which also stopped the operating point at ss_cold once the
+loading cdacs were cleared. They are nodesets now, and the bench checks
+that every latch starts on the wrong side before it judges the flips.
+
+The same bench tied the clk pin of each case's cdac to a node that nothing
+drove, so the cdac's control latches floated, and the 0.5 mV case left one
+bit latch wrong at tt and ss_hot. The cdac now takes the case's clk, as in
+a sub-SAR.
