@@ -11,17 +11,23 @@ set ports {vdd vss vinp vinn clk en_r en_s sel_a sel_b topa_p topa_n topb_p topb
 # Side p lies left of the shared phase logic and side n is its mirror image,
 # so the two followers, sinks and switch pairs are drawn alike. Columns: name,
 # type, finger width, length, fingers, row, centre x (um), mirror, nets
-# (d g s b, or top and bottom plate).
+# (d g s b, or top and bottom plate). Lines starting with # are dropped.
+#
+# Each top-plate switch couples its own follower output into its top plate
+# through its interleaved strips and stubs. An always-off copy beside it,
+# drawn from the other output, makes that feedthrough common mode.
 set devices {
-    MBOFF_A_P  nmos      4  0.13    2 1  -178.08 -      {boost_mid_a_p open_a vss vss}
-    MBOFFC_A_P nmos      4  0.13    2 1  -175.02 -      {boost_a_p vdd boost_mid_a_p vss}
-    MBGND_A_P  nmos      1  0.13    1 1  -172.21 -      {boot_bot_a_p open_a_late vss vss}
-    MBXG_A_P   nmos    0.5  0.13    1 1  -169.66 -      {boot_x_a_p boost_a_p boot_bot_a_p vss}
-    MBXDN_A_P  nmos      2  0.13    1 1  -167.11 -      {boot_x_a_p gate_a boot_bot_a_p vss}
-    MBXUP_A_P  pmos    0.5  0.13    1 1  -164.36 -      {boot_x_a_p gate_a vdd vdd}
-    MBPASS_A_P pmos      4  0.13    1 1  -161.11 -      {boost_a_p boot_x_a_p boot_top_a_p boot_top_a_p}
-    MBCHG_A_P  pmos      1  0.13    1 1  -158.68 -      {boot_top_a_p boost_a_p vdd boot_top_a_p}
-    MBIN_A_P   nmos      3  0.13    1 1  -155.93 -      {out_p boost_a_p boot_bot_a_p vss}
+    MBOFF_A_P  nmos      4  0.13    2 1  -182.16 -      {boost_mid_a_p open_a vss vss}
+    MBOFFC_A_P nmos      4  0.13    2 1  -179.10 -      {boost_a_p vdd boost_mid_a_p vss}
+    MBGND_A_P  nmos      1  0.13    1 1  -176.29 -      {boot_bot_a_p open_a_late vss vss}
+    MBXG_A_P   nmos    0.5  0.13    1 1  -173.74 -      {boot_x_a_p boost_a_p boot_bot_a_p vss}
+    MBXDN_A_P  nmos      2  0.13    1 1  -171.19 -      {boot_x_a_p gate_a boot_bot_a_p vss}
+    MBXUP_A_P  pmos    0.5  0.13    1 1  -168.44 -      {boot_x_a_p gate_a vdd vdd}
+    MBPASS_A_P pmos      4  0.13    1 1  -165.19 -      {boost_a_p boot_x_a_p boot_top_a_p boot_top_a_p}
+    MBCHG_A_P  pmos      1  0.13    1 1  -162.76 -      {boot_top_a_p boost_a_p vdd boot_top_a_p}
+    MBIN_A_P   nmos      3  0.13    1 1  -160.01 -      {out_p boost_a_p boot_bot_a_p vss}
+    # feedthrough dummy
+    MDUM_A_P   nmos      4  0.13    4 1  -156.70 -      {out_n vss topa_p vss}
     MSW_A_P    nmos      4  0.13    4 1  -152.62 -      {out_p boost_a_p topa_p vss}
     MRSTOC_P   nmos      5  0.13    2 1  -149.05 -      {rsto_p clk vss vss}
     MRSTO_P    nmos      5  0.13    2 1  -145.99 -      {out_p phi_r rsto_p vss}
@@ -122,26 +128,30 @@ set devices {
     MRSTO_N    nmos      5  0.13    2 1   145.99 mirror {out_n phi_r rsto_n vss}
     MRSTOC_N   nmos      5  0.13    2 1   149.05 mirror {rsto_n clk vss vss}
     MSW_A_N    nmos      4  0.13    4 1   152.62 mirror {out_n boost_a_n topa_n vss}
-    MBIN_A_N   nmos      3  0.13    1 1   155.93 mirror {out_n boost_a_n boot_bot_a_n vss}
-    MBCHG_A_N  pmos      1  0.13    1 1   158.68 mirror {boot_top_a_n boost_a_n vdd boot_top_a_n}
-    MBPASS_A_N pmos      4  0.13    1 1   161.11 mirror {boost_a_n boot_x_a_n boot_top_a_n boot_top_a_n}
-    MBXUP_A_N  pmos    0.5  0.13    1 1   164.36 mirror {boot_x_a_n gate_a vdd vdd}
-    MBXDN_A_N  nmos      2  0.13    1 1   167.11 mirror {boot_x_a_n gate_a boot_bot_a_n vss}
-    MBXG_A_N   nmos    0.5  0.13    1 1   169.66 mirror {boot_x_a_n boost_a_n boot_bot_a_n vss}
-    MBGND_A_N  nmos      1  0.13    1 1   172.21 mirror {boot_bot_a_n open_a_late vss vss}
-    MBOFFC_A_N nmos      4  0.13    2 1   175.02 mirror {boost_a_n vdd boost_mid_a_n vss}
-    MBOFF_A_N  nmos      4  0.13    2 1   178.08 mirror {boost_mid_a_n open_a vss vss}
-    CBOOT_A_P  cmim  14.00     -    - 2  -162.68 -      {boot_top_a_p boot_bot_a_p}
-    CBOOT_B_P  cmim  14.00     -    - 2  -143.78 -      {boot_top_b_p boot_bot_b_p}
-    MBOFF_B_P  nmos      4  0.13    2 2  -132.50 -      {boost_mid_b_p open_b vss vss}
-    MBOFFC_B_P nmos      4  0.13    2 2  -129.44 -      {boost_b_p vdd boost_mid_b_p vss}
-    MBGND_B_P  nmos      1  0.13    1 2  -126.64 -      {boot_bot_b_p open_b_late vss vss}
-    MBXG_B_P   nmos    0.5  0.13    1 2  -124.09 -      {boot_x_b_p boost_b_p boot_bot_b_p vss}
-    MBXDN_B_P  nmos      2  0.13    1 2  -121.54 -      {boot_x_b_p gate_b boot_bot_b_p vss}
-    MBXUP_B_P  pmos    0.5  0.13    1 2  -118.79 -      {boot_x_b_p gate_b vdd vdd}
-    MBPASS_B_P pmos      4  0.13    1 2  -115.54 -      {boost_b_p boot_x_b_p boot_top_b_p boot_top_b_p}
-    MBCHG_B_P  pmos      1  0.13    1 2  -113.11 -      {boot_top_b_p boost_b_p vdd boot_top_b_p}
-    MBIN_B_P   nmos      3  0.13    1 2  -110.36 -      {out_p boost_b_p boot_bot_b_p vss}
+    # feedthrough dummy
+    MDUM_A_N   nmos      4  0.13    4 1   156.70 mirror {out_p vss topa_n vss}
+    MBIN_A_N   nmos      3  0.13    1 1   160.01 mirror {out_n boost_a_n boot_bot_a_n vss}
+    MBCHG_A_N  pmos      1  0.13    1 1   162.76 mirror {boot_top_a_n boost_a_n vdd boot_top_a_n}
+    MBPASS_A_N pmos      4  0.13    1 1   165.19 mirror {boost_a_n boot_x_a_n boot_top_a_n boot_top_a_n}
+    MBXUP_A_N  pmos    0.5  0.13    1 1   168.44 mirror {boot_x_a_n gate_a vdd vdd}
+    MBXDN_A_N  nmos      2  0.13    1 1   171.19 mirror {boot_x_a_n gate_a boot_bot_a_n vss}
+    MBXG_A_N   nmos    0.5  0.13    1 1   173.74 mirror {boot_x_a_n boost_a_n boot_bot_a_n vss}
+    MBGND_A_N  nmos      1  0.13    1 1   176.29 mirror {boot_bot_a_n open_a_late vss vss}
+    MBOFFC_A_N nmos      4  0.13    2 1   179.10 mirror {boost_a_n vdd boost_mid_a_n vss}
+    MBOFF_A_N  nmos      4  0.13    2 1   182.16 mirror {boost_mid_a_n open_a vss vss}
+    CBOOT_A_P  cmim  14.00     -    - 2  -166.76 -      {boot_top_a_p boot_bot_a_p}
+    CBOOT_B_P  cmim  14.00     -    - 2  -147.86 -      {boot_top_b_p boot_bot_b_p}
+    MBOFF_B_P  nmos      4  0.13    2 2  -136.58 -      {boost_mid_b_p open_b vss vss}
+    MBOFFC_B_P nmos      4  0.13    2 2  -133.52 -      {boost_b_p vdd boost_mid_b_p vss}
+    MBGND_B_P  nmos      1  0.13    1 2  -130.72 -      {boot_bot_b_p open_b_late vss vss}
+    MBXG_B_P   nmos    0.5  0.13    1 2  -128.17 -      {boot_x_b_p boost_b_p boot_bot_b_p vss}
+    MBXDN_B_P  nmos      2  0.13    1 2  -125.62 -      {boot_x_b_p gate_b boot_bot_b_p vss}
+    MBXUP_B_P  pmos    0.5  0.13    1 2  -122.87 -      {boot_x_b_p gate_b vdd vdd}
+    MBPASS_B_P pmos      4  0.13    1 2  -119.62 -      {boost_b_p boot_x_b_p boot_top_b_p boot_top_b_p}
+    MBCHG_B_P  pmos      1  0.13    1 2  -117.19 -      {boot_top_b_p boost_b_p vdd boot_top_b_p}
+    MBIN_B_P   nmos      3  0.13    1 2  -114.44 -      {out_p boost_b_p boot_bot_b_p vss}
+    # feedthrough dummy
+    MDUM_B_P   nmos      4  0.13    4 2  -111.12 -      {out_n vss topb_p vss}
     MSW_B_P    nmos      4  0.13    4 2  -107.04 -      {out_p boost_b_p topb_p vss}
     CHOLD_P    cmim   8.00     -    - 2   -98.25 -      {hold_p vss}
     CBOOT_P    cmim  16.00     -    - 2   -81.35 -      {boot_top_p boot_bot_p}
@@ -191,18 +201,21 @@ set devices {
     CBOOT_N    cmim  16.00     -    - 2    81.35 mirror {boot_top_n boot_bot_n}
     CHOLD_N    cmim   8.00     -    - 2    98.25 mirror {hold_n vss}
     MSW_B_N    nmos      4  0.13    4 2   107.04 mirror {out_n boost_b_n topb_n vss}
-    MBIN_B_N   nmos      3  0.13    1 2   110.36 mirror {out_n boost_b_n boot_bot_b_n vss}
-    MBCHG_B_N  pmos      1  0.13    1 2   113.11 mirror {boot_top_b_n boost_b_n vdd boot_top_b_n}
-    MBPASS_B_N pmos      4  0.13    1 2   115.54 mirror {boost_b_n boot_x_b_n boot_top_b_n boot_top_b_n}
-    MBXUP_B_N  pmos    0.5  0.13    1 2   118.79 mirror {boot_x_b_n gate_b vdd vdd}
-    MBXDN_B_N  nmos      2  0.13    1 2   121.54 mirror {boot_x_b_n gate_b boot_bot_b_n vss}
-    MBXG_B_N   nmos    0.5  0.13    1 2   124.09 mirror {boot_x_b_n boost_b_n boot_bot_b_n vss}
-    MBGND_B_N  nmos      1  0.13    1 2   126.64 mirror {boot_bot_b_n open_b_late vss vss}
-    MBOFFC_B_N nmos      4  0.13    2 2   129.44 mirror {boost_b_n vdd boost_mid_b_n vss}
-    MBOFF_B_N  nmos      4  0.13    2 2   132.50 mirror {boost_mid_b_n open_b vss vss}
-    CBOOT_B_N  cmim  14.00     -    - 2   143.78 mirror {boot_top_b_n boot_bot_b_n}
-    CBOOT_A_N  cmim  14.00     -    - 2   162.68 mirror {boot_top_a_n boot_bot_a_n}
+    # feedthrough dummy
+    MDUM_B_N   nmos      4  0.13    4 2   111.12 mirror {out_p vss topb_n vss}
+    MBIN_B_N   nmos      3  0.13    1 2   114.44 mirror {out_n boost_b_n boot_bot_b_n vss}
+    MBCHG_B_N  pmos      1  0.13    1 2   117.19 mirror {boot_top_b_n boost_b_n vdd boot_top_b_n}
+    MBPASS_B_N pmos      4  0.13    1 2   119.62 mirror {boost_b_n boot_x_b_n boot_top_b_n boot_top_b_n}
+    MBXUP_B_N  pmos    0.5  0.13    1 2   122.87 mirror {boot_x_b_n gate_b vdd vdd}
+    MBXDN_B_N  nmos      2  0.13    1 2   125.62 mirror {boot_x_b_n gate_b boot_bot_b_n vss}
+    MBXG_B_N   nmos    0.5  0.13    1 2   128.17 mirror {boot_x_b_n boost_b_n boot_bot_b_n vss}
+    MBGND_B_N  nmos      1  0.13    1 2   130.72 mirror {boot_bot_b_n open_b_late vss vss}
+    MBOFFC_B_N nmos      4  0.13    2 2   133.52 mirror {boost_b_n vdd boost_mid_b_n vss}
+    MBOFF_B_N  nmos      4  0.13    2 2   136.58 mirror {boost_mid_b_n open_b vss vss}
+    CBOOT_B_N  cmim  14.00     -    - 2   147.86 mirror {boot_top_b_n boot_bot_b_n}
+    CBOOT_A_N  cmim  14.00     -    - 2   166.76 mirror {boot_top_a_n boot_bot_a_n}
 }
+set devices [regsub -all -line {^\s*#.*$} $devices {}]
 
 # ------------------------------------------------------------------------------
 # Channel tracks
@@ -220,7 +233,8 @@ set tracks {
     0.8 0.2 {phi_r_b}
     0.8 0.2 {window_n}
     0.8 0.2 {phi_r}
-    0.8 0.2 {out_p out_n}
+    0.8 0.2 {out_p}
+    0.8 0.2 {out_n}
     0.8 0.2 {window}
     0.8 0.2 {open_a}
     0.8 0.2 {clk_b}
@@ -230,7 +244,8 @@ set tracks {
     0.8 0.2 {hold_p hold_n}
     0.8 0.2 {clk}
     0.8 0.2 {boost_mid_a_n boost_mid_a_p open_a_late}
-    0.4 0.2 {boost_a_n boost_a_p rsto_n rsto_p sink_off topa_n topa_p}
+    0.4 0.2 {boost_a_n boost_a_p rsto_n rsto_p sink_off}
+    0.4 0.2 {topa_n topa_p}
     0.4 0.2 {boot_bot_a_n boot_bot_a_p open_b_late sink_n sink_p}
     0.4 0.2 {boot_top_a_n boot_top_a_p sink_on}
     0.4 0.2 {bias boot_x_a_n boot_x_a_p}
@@ -242,7 +257,8 @@ set tracks {
     0.4 0.2 {boost_b_p boost_mid_b_n boot_x_b_n en_r en_r_xb en_s en_s_xb sel_a_x sel_b sel_b_fb}
     0.4 0.2 {boost_mid_b_p boot_top_b_n boot_x_b_p en_r_x en_s_x late_2 sel_b_n}
     0.4 0.2 {boot_bot_b_n boot_bot_b_p clk_l_b late_1 late_3}
-    0.4 0.2 {boost_b_n boot_top_b_p sel_a_n sel_b_x topb_n topb_p}
+    0.4 0.2 {boost_b_n boot_top_b_p sel_a_n sel_b_x}
+    0.4 0.2 {topb_n topb_p}
     0.8 0.2 {en_r_l}
     0.8 0.2 {en_s_l}
     0.8 1.0 {vdd}
