@@ -225,6 +225,11 @@ set devices [regsub -all -line {^\s*#.*$} $devices {}]
 # its width and its nets. Nets on one track never overlap along it. Phase
 # lines and the follower nodes lie near the row that reaches them most, with
 # wider spaces against coupling.
+#
+# The dummy switches take both follower outputs across the whole channel. The
+# two output tracks lie between phi_r and clk, which move alike for every
+# sample, because a line of one sub-SAR beside one output only gives that
+# sub-SAR an offset of its own.
 set tracks {
     0.8 1.0 {vss}
     0.8 0.2 {phi_s}
@@ -232,20 +237,19 @@ set tracks {
     0.8 0.2 {gate_a}
     0.8 0.2 {phi_r_b}
     0.8 0.2 {window_n}
-    0.8 0.2 {phi_r}
-    0.8 0.2 {out_p}
-    0.8 0.2 {out_n}
     0.8 0.2 {window}
     0.8 0.2 {open_a}
     0.8 0.2 {clk_b}
     0.8 0.2 {window_nor}
     0.8 0.2 {gate_b}
     0.8 0.2 {open_b}
-    0.8 0.2 {hold_p hold_n}
+    0.8 0.2 {hold_p hold_n topa_n topa_p}
+    0.8 0.2 {phi_r}
+    0.8 0.2 {out_p}
+    0.8 0.2 {out_n}
     0.8 0.2 {clk}
     0.8 0.2 {boost_mid_a_n boost_mid_a_p open_a_late}
     0.4 0.2 {boost_a_n boost_a_p rsto_n rsto_p sink_off}
-    0.4 0.2 {topa_n topa_p}
     0.4 0.2 {boot_bot_a_n boot_bot_a_p open_b_late sink_n sink_p}
     0.4 0.2 {boot_top_a_n boot_top_a_p sink_on}
     0.4 0.2 {bias boot_x_a_n boot_x_a_p}
@@ -258,9 +262,8 @@ set tracks {
     0.4 0.2 {boost_mid_b_p boot_top_b_n boot_x_b_p en_r_x en_s_x late_2 sel_b_n}
     0.4 0.2 {boot_bot_b_n boot_bot_b_p clk_l_b late_1 late_3}
     0.4 0.2 {boost_b_n boot_top_b_p sel_a_n sel_b_x}
-    0.4 0.2 {topb_n topb_p}
     0.8 0.2 {en_r_l}
-    0.8 0.2 {en_s_l}
+    0.8 0.2 {en_s_l topb_n topb_p}
     0.8 1.0 {vdd}
 }
 
