@@ -232,7 +232,7 @@ set devices [regsub -all -line {^\s*#.*$} $devices {}]
 # sub-SAR an offset of its own.
 set tracks {
     0.8 1.0 {vss}
-    0.8 0.2 {phi_s}
+    0.8 0.2 {phi_s topa_n topa_p}
     0.8 0.2 {phi_s_b}
     0.8 0.2 {gate_a}
     0.8 0.2 {phi_r_b}
@@ -243,7 +243,7 @@ set tracks {
     0.8 0.2 {window_nor}
     0.8 0.2 {gate_b}
     0.8 0.2 {open_b}
-    0.8 0.2 {hold_p hold_n topa_n topa_p}
+    0.8 0.2 {hold_p hold_n}
     0.8 0.2 {phi_r}
     0.8 0.2 {out_p}
     0.8 0.2 {out_n}
