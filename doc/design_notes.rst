@@ -336,6 +336,60 @@ the first drawn follower is the one in use. Dummy switches of the same
 geometry as the top-plate switches, cross-coupled and placed beside them,
 would match the feedthrough by construction and are the next attempt.
 
+Each top-plate switch now has an always-off copy beside it (MDUM_A_P,
+MDUM_A_N, MDUM_B_P and MDUM_B_N) with the same width, length, fingers and
+strip drawing, its gate on vss and its drain on the other side's output.
+Each top plate then takes the same feedthrough from both outputs, and the
+other sub-SAR's reset and track reach it in common mode only. Both outputs
+must cross the whole channel for this, so each has a track of its own.
+
+* In the first drawing, out_n had a new track above out_p, between phi_r and
+  window. The residual coupling (own output minus other output) was
+  -0.57 fF on topa_p, +0.57 fF on topa_n and under 0.02 fF on B, and the
+  opening read 0.896 ns at ss_hot. The channel read 5.21 bit at tt, because
+  A's codes sat 1.8 LSB below B's. The new tracks coupled 8.6 fF from
+  open_a into out_n and 19.3 fF from phi_r into out_p, with the other output
+  near neither. open_a rises while A's switch is still closed, so it shifted
+  A's samples only.
+* The outputs now lie between phi_r and clk, which move alike for every
+  sample, above the open_b and hold tracks. Placed lower, or between vss and
+  a vdd track, they lengthened the window logic's stubs and slowed the
+  opening at ss_hot to 0.90 to 0.92 ns. With A's top plates on the hold
+  track, A carried 16.3 fF from each output against 11.5 fF on B, and the
+  channel read 5.89 bit at tt with amplitudes of 62.3 and 61.0 LSB on A and
+  B, a gain difference from the unequal top-plate loads.
+* A's top plates are now taken out on the phi_s track next to vss, the
+  mirror image of B's on the en_s_l track next to vdd. Each plate takes
+  10.0 fF (A) or 11.5 fF (B) from each output with a residual under
+  0.005 fF, and the two outputs' couplings to any line of one sub-SAR differ
+  by at most 0.4 fF. The follower configuration passes with the opening at
+  0.494, 0.813, 0.876 and 0.338 ns at tt, ss_cold, ss_hot and ff_hot
+  (extracted).
+
+The channel runs with the dummy switches are listed below, each made by
+``signoff sim signoff/channel.toml channel`` at one corner with the follower
+extracted and the other blocks on their schematics.
+
+====================  ==============  ==========  ==========  ===============
+Run                   Drawing         ENOB (bit)  Power (mW)  vref error (mV)
+====================  ==============  ==========  ==========  ===============
+build/ch_tt_1         first           5.21        3.16        1.90
+build/ch_ss_cold_1    first           4.86        2.53        4.14
+build/ch_tt_2         A on hold       5.89        3.15        2.02
+build/ch_ff_hot_2     A on hold       3.47        3.88        2.77
+build/ch_tt_3         present         6.46        3.15        1.85
+build/ch_ss_cold_3    present         5.02        2.53        4.16
+build/ch_ss_hot_3     present         5.86        2.55        3.02
+build/ch_ff_hot_3     present         3.39        3.88        2.66
+====================  ==============  ==========  ==========  ===============
+
+At tt the remaining error is 0.40 LSB rms, with B's amplitude 1 % above A's
+because B's plates carry 2.9 fF more. At ss_cold the first recorded sample
+of A reads 3.7 LSB low and A's amplitude is 2.8 % below B's (notes 14 and
+16). At ff_hot the codes with bit 1 set read 1 to 6 LSB low and the others
+read high, which points at the late decisions or the cdac rather than the
+follower. Neither was analysed further.
+
 16. Comparator kickback in the channel at ss_cold
 =================================================
 
