@@ -125,7 +125,7 @@ offset-yield: netlists
 CROSSED := ff_low_hot,ss_high_cold,ss_cold_bcs,ff_hot_wcs
 
 crossed: all
-	set -o pipefail; signoff sim signoff/sweeps/crossed.toml phases comparator subsar \
+	set -o pipefail; signoff sim signoff/sweeps/crossed.toml phases comparator loop subsar \
 		--corner $(CROSSED) -j $(JOBS) --out build/signoff/crossed | tee build/crossed.log
 
 # ------------------------------------------------------------------------------

@@ -452,10 +452,32 @@ THD -46.7 dBc at ss_cold, extracted follower).
 
 The comparator bench forced its SR latches to the wrong side with initial
 conditions, which also stopped the operating point at ss_cold once the
-loading cdacs were cleared. They are nodesets now, and the bench checks
-that every latch starts on the wrong side before it judges the flips.
+loading cdacs were cleared. Nodesets in their place let the operating point
+settle with each latch at its metastable point (0.64 V at tt), so the bench
+now sets no starting side. Each case's second decision has the other sign
+and must flip the latch that the first one set.
 
 The same bench tied the clk pin of each case's cdac to a node that nothing
 drove, so the cdac's control latches floated, and the 0.5 mV case left one
 bit latch wrong at tt and ss_hot. The cdac now takes the case's clk, as in
 a sub-SAR.
+
+19. Wrong decisions at ff_hot with the drawn follower
+=====================================================
+
+With the drawn follower and its dummy switches, the channel reads 3.39 bit
+at ff_hot against 6.63 bit with the follower's schematic (``signoff sim
+signoff/channel.toml channel --corner ff_hot``, with and without
+``--schematic``). The ff_hot deck was run again with the top plates, the
+follower outputs and both comparators' decisions saved. Comparator A
+decided 28 of 105 evaluations against the sign of its top-plate residue,
+and comparator B 25 of 112. The wrong decisions fall on bits 4 to 0, in both
+directions, for residues of 2 to 27 mV, while every residue above 27 mV was
+decided right. At the falling clk edge the kickback lifts the plates by
+about 80 mV in common mode and moves them by up to 6 mV differentially, and
+the decision follows about 0.25 ns later with 8 to 14 mV still on the
+plates in the wrong cases. The comparator bench at ff_hot, with its inputs
+driven through 10 kohm, decides 3 mV right at both ends of the range. The
+cause was not found. Comparator A's input was not saved inside the cell,
+and the comparator's response to a common-mode step during its evaluation
+is the next thing to measure.
