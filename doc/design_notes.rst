@@ -265,6 +265,51 @@ unless it says extracted.
   is needed. Until then the channel simulates the comparator's schematic
   with its estimated wire loads, and the drawn comparator's configuration
   stays open (signoff/pending).
+* Scaling the wiring capacitors of that extraction and rerunning the
+  comparator_block deck at ss_cold by hand showed where the time goes. With
+  every wiring capacitor at 0.3 times its value the comparator decided in
+  0.667 ns, and at 0.1 times in 0.608 ns. Scaling only outp and outn to
+  0.15 still left it undecided, and scaling outp, outn, xp, xn, the
+  detector nodes and the clock nets (clk, clk_i, clk_d) to 0.15 gave
+  0.672 ns. The tail and tail_m nodes at 0.7 times made no difference. The
+  whole comparator must therefore be about three times more compact, not
+  only its latch.
+* The second layout packs multi-finger cells (tails of 5 um fingers, latch
+  PMOS of four fingers, input pair in six groups with a vdd dummy at each
+  end) outward from a mirror axis between the latch halves, puts the
+  enable latch, clock drivers, tails and SR latch to the left, shares
+  channel tracks between nets that do not overlap, and takes nets that
+  reach only gates (clk, clk_i, en_b, inp, inn) to tracks above and below
+  the rows. Its area is 2647 um2 against 6024 um2. Extracted, outp and outn
+  carry 19.5 fF, xp and xn 24 fF, the detector nodes 12 to 20 fF, clk
+  36 fF and clk_i 32 fF. It decides in 0.569 ns at tt and 0.368 ns at
+  ff_hot and still decides nothing within the low phase at ss_cold and
+  ss_hot (``signoff run signoff/comparator.toml``, extracted), so it is
+  slower at tt than the first layout. Its systematic offset was not
+  measured. Removing the wiring of outp and outn from its extraction gave
+  0.393 ns at tt, and removing that of xp and xn 0.460 ns (comparator_block
+  deck by hand). Two rows with a channel between
+  them leave about 8 um of drop on every latch terminal, so outp and outn
+  cannot come under 4 fF this way. A latch core with its own local wiring
+  is the next attempt, and the schematic keeps its estimated wire loads
+  until then.
+* In the channel's comparator bench, run with the second layout extracted
+  (``signoff sim`` on a copy of the channel configuration that names the
+  comparator's layout), the decisions at tt took 0.58 to 0.70 ns and the
+  0.5 mV case stored the wrong bit in small_n. At ss_cold no case was
+  decided.
+* The kit's multi-finger cells draw a gate contact on every finger, and
+  their Metal1 pads are 0.08 um apart at L = 0.13 um and 0.15 um apart at
+  L = 0.2 um (M1.b). The pads of one gate net are joined by a Metal1 strap,
+  and fingers with different gate nets are never placed in one cell.
+* Dummy fingers at the ends of the input pair groups, with source and drain
+  on tail and the gate on the group's input, were kept by netgen as extra
+  devices. The dummies are now separate cells with every terminal on vdd.
+* With clk beside clk_i and en_b on the gate tracks beyond the rows, clk
+  coupled 12 fF into clk_i and 10 fF into en_b, and with inp and inn beside
+  the clock tracks the low case at tt was decided wrong (extracted). Empty
+  track slots now keep the clock tracks apart from each other and from the
+  inputs.
 
 14. Follower control latches and drawn wiring
 =============================================

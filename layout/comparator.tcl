@@ -6,159 +6,125 @@
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# Every device is one finger with its own guard ring. PMOS sit in the upper row
-# with their ring bottoms on the vdd rail, NMOS in the lower row with their ring
-# tops on the vss rail, and the nets run on Metal4 tracks in the channel
-# between the two rails. Source and drain drop to their tracks on Metal3 and
-# gates on Metal5. NMOS slots are offset by half a pitch from PMOS slots, so
-# the drops of the two rows never share a column.
+# PMOS cells sit in the upper row with their ring bottoms on the vdd rail and
+# NMOS cells in the lower row with their ring tops on the vss rail. The core
+# is mirrored about x = 0, with the p half on the left, and the enable latch,
+# clock drivers, tails and SR latch lie to its left. Source and drain drop to
+# Metal4 tracks in the channel on Metal3. Gates of one net in a cell share a
+# Metal2 strap and one stack to Metal5, which drops to the channel or, for
+# nets that reach only gates, to a track beyond the row.
 
-set pitch        3.0
-set track_pitch  0.7
+set gap          0.3
+set track_pitch  0.6
 set channel_gap  0.7
+set far_pitch    0.7
 
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
 
-# name  type  w  l  slot  drain  gate  source
+# Rows are packed outward from the centre marker. Contacts run left to right,
+# and gates are given once for the cell or once for each finger.
+# name   type  w    l     nf  contacts                               gates
 set devices {
-    MLPI   p  0.6   0.13  0   en_m    clk_i   en
-    MLPA   p  0.6   0.13  1   en_x    en_m    vdd
-    MLPB   p  0.6   0.13  2   en_l    en_x    vdd
-    MLPF   p  0.6   0.13  3   en_m    clk     en_l
-    MEP    p  6     0.13  4   en_b    en_l    vdd
-    MDP1   p  2     0.13  5   clk_i   clk     vdd
-    MTE1   p  5     0.13  6   tail_m  en_b    vdd
-    MTE2   p  5     0.13  7   tail_m  en_b    vdd
-    MTE3   p  5     0.13  8   tail_m  en_b    vdd
-    MTE4   p  5     0.13  9   tail_m  en_b    vdd
-    MTE5   p  5     0.13  10  tail_m  en_b    vdd
-    MTE6   p  5     0.13  11  tail_m  en_b    vdd
-    MTE7   p  5     0.13  12  tail_m  en_b    vdd
-    MTE8   p  5     0.13  13  tail_m  en_b    vdd
-    MTM1   p  5     0.13  14  tail    clk_d   tail_m
-    MTM2   p  5     0.13  15  tail    clk_d   tail_m
-    MTM3   p  5     0.13  16  tail    clk_d   tail_m
-    MTM4   p  5     0.13  17  tail    clk_d   tail_m
-    MTM5   p  5     0.13  18  tail    clk_d   tail_m
-    MTM6   p  5     0.13  19  tail    clk_d   tail_m
-    MTM7   p  5     0.13  20  tail    clk_d   tail_m
-    MTM8   p  5     0.13  21  tail    clk_d   tail_m
-    MTF1   p  8     0.13  22  tail    clk     tail_m
-    MTF2   p  8     0.13  23  tail    clk     tail_m
-    MDP2   p  8     0.13  24  clk_d   clk_i   vdd
-    MSPC   p  2     0.13  25  qb_m    q       vdd
-    MSPD   p  2     0.13  26  qb      dp      qb_m
-    MBPP   p  6     0.13  27  dp      outp_b  dp_t
-    MBIP   p  6     0.13  28  dp_t    outn_d  dp_s
-    MBQP   p  6     0.13  29  dp_s    clk     vdd
-    MHPP   p  1.4   0.13  30  outp_d  outp_b  vdd
-    MZPP   p  1     0.13  31  outp_b  clk_i   vdd
-    MAPP   p  0.6   0.13  32  outp_b  outp    vdd
-    DIL    p  4.2   0.2   33  vdd     vdd     vdd
-    MIP1   p  4.2   0.2   34  tail    inp     xp
-    MIN1   p  4.2   0.2   35  xn      inn     tail
-    MIN2   p  4.2   0.2   36  tail    inn     xn
-    MIP2   p  4.2   0.2   37  xp      inp     tail
-    DLL    p  2     0.13  38  vdd     vdd     vdd
-    MCPN1  p  2     0.13  39  outn    outp    xp
-    MCPP1  p  2     0.13  40  xn      outn    outp
-    DLC    p  2     0.13  41  vdd     vdd     vdd
-    MCPP2  p  2     0.13  42  outp    outn    xn
-    MCPN2  p  2     0.13  43  xp      outp    outn
-    DLR    p  2     0.13  44  vdd     vdd     vdd
-    MIP3   p  4.2   0.2   45  tail    inp     xp
-    MIN3   p  4.2   0.2   46  xn      inn     tail
-    MIN4   p  4.2   0.2   47  tail    inn     xn
-    MIP4   p  4.2   0.2   48  xp      inp     tail
-    DIR    p  4.2   0.2   49  vdd     vdd     vdd
-    MAPN   p  0.6   0.13  50  vdd     outn    outn_b
-    MZPN   p  1     0.13  51  vdd     clk_i   outn_b
-    MHPN   p  1.4   0.13  52  vdd     outn_b  outn_d
-    MBQN   p  6     0.13  53  vdd     clk     dn_s
-    MBIN   p  6     0.13  54  dn_s    outp_d  dn_t
-    MBPN   p  6     0.13  55  dn_t    outn_b  dn
-    MSPB   p  2     0.13  56  q_m     dn      q
-    MSPA   p  2     0.13  57  vdd     qb      q_m
-    MLNI   n  0.6   0.13  0   en_m    clk     en
-    MLNA   n  0.6   0.13  1   en_x    en_m    vss
-    MLNB   n  0.6   0.13  2   en_l    en_x    vss
-    MLNF   n  0.6   0.13  3   en_m    clk_i   en_l
-    MEN    n  3     0.13  4   en_b    en_l    vss
-    MDN1   n  3     0.13  5   clk_i   clk     vss
-    MDN2   n  4     0.13  6   clk_d   clk_i   vss
-    MSND   n  0.6   0.13  29  qb      q       vss
-    MSNC   n  1.5   0.13  30  qb      dp      vss
-    MBCP   n  3     0.13  31  dp      clk     vss
-    MBNP   n  0.7   0.13  32  dp      outp_b  vss
-    MBJP   n  0.7   0.13  33  dp      outn_d  vss
-    MHNP   n  0.6   0.31  34  outp_d  outp_b  vss
-    MANP   n  1.4   0.13  35  outp_b  outp    vss
-    MRXP   n  0.6   0.13  36  xp      clk     vss
-    MDOP   n  0.6   0.52  37  outp    en_b    vss
-    MROP   n  0.6   0.13  38  vss     clk     outp
-    MCNN1  n  1.4   0.25  39  vss     outp    outn
-    MCNP1  n  1.4   0.25  40  outp    outn    vss
-    MCNP2  n  1.4   0.25  41  vss     outn    outp
-    MCNN2  n  1.4   0.25  42  outn    outp    vss
-    MRON   n  0.6   0.13  43  outn    clk     vss
-    MDON   n  0.6   0.52  44  vss     en_b    outn
-    MRXN   n  0.6   0.13  45  vss     clk     xn
-    MANN   n  1.4   0.13  46  vss     outn    outn_b
-    MHNN   n  0.6   0.31  47  vss     outn_b  outn_d
-    MBJN   n  0.7   0.13  48  vss     outp_d  dn
-    MBNN   n  0.7   0.13  49  vss     outn_b  dn
-    MBCN   n  3     0.13  50  vss     clk     dn
-    MSNA   n  1.5   0.13  51  vss     dn      q
-    MSNB   n  0.6   0.13  52  vss     qb      q
+    MLPI   p  0.6  0.13  1  {en_m en}                                clk_i
+    MLPA   p  0.6  0.13  1  {en_x vdd}                               en_m
+    MLPB   p  0.6  0.13  1  {en_l vdd}                               en_x
+    MLPF   p  0.6  0.13  1  {en_m en_l}                              clk
+    MEP    p  3    0.13  2  {en_b vdd en_b}                          en_l
+    MDP1   p  2    0.13  1  {clk_i vdd}                              clk
+    MDP2   p  4    0.13  2  {clk_d vdd clk_d}                        clk_i
+    MTE    p  5    0.13  8  {tail_m vdd tail_m vdd tail_m vdd tail_m vdd tail_m} en_b
+    MTM    p  5    0.13  8  {tail tail_m tail tail_m tail tail_m tail tail_m tail} clk_d
+    MTF    p  4    0.13  4  {tail tail_m tail tail_m tail}            clk
+    MSPC   p  2    0.13  1  {qb_m vdd}                               q
+    MSPD   p  2    0.13  1  {qb qb_m}                                dp
+    MSPB   p  2    0.13  1  {q q_m}                                  dn
+    MSPA   p  2    0.13  1  {q_m vdd}                                qb
+    MBQP   p  3    0.13  2  {vdd dp_s vdd}                           clk
+    MBIP   p  3    0.13  2  {dp_s dp_t dp_s}                         outn_d
+    MBPP   p  3    0.13  2  {dp_t dp dp_t}                           outp_b
+    MHPP   p  1.4  0.13  1  {vdd outp_d}                             outp_b
+    MZPP   p  1    0.13  1  {vdd outp_b}                             clk_i
+    DIL    p  2.1  0.2   1  {vdd vdd}                                vdd
+    MILA   p  2.1  0.2   2  {tail xn tail}                           inn
+    MILB   p  2.1  0.2   4  {tail xp tail xp tail}                   inp
+    MILC   p  2.1  0.2   2  {tail xn tail}                           inn
+    MAPP   p  0.6  0.13  1  {vdd outp_b}                             outp
+    MCPP   p  1    0.13  4  {xn outp xn outp xn}                     outn
+    centre p  0    0     0  {}                                       {}
+    MCPN   p  1    0.13  4  {xp outn xp outn xp}                     outp
+    MAPN   p  0.6  0.13  1  {outn_b vdd}                             outn
+    MIRC   p  2.1  0.2   2  {tail xp tail}                           inp
+    MIRB   p  2.1  0.2   4  {tail xn tail xn tail}                   inn
+    MIRA   p  2.1  0.2   2  {tail xp tail}                           inp
+    DIR    p  2.1  0.2   1  {vdd vdd}                                vdd
+    MZPN   p  1    0.13  1  {outn_b vdd}                             clk_i
+    MHPN   p  1.4  0.13  1  {outn_d vdd}                             outn_b
+    MBPN   p  3    0.13  2  {dn_t dn dn_t}                           outn_b
+    MBIN   p  3    0.13  2  {dn_s dn_t dn_s}                         outp_d
+    MBQN   p  3    0.13  2  {vdd dn_s vdd}                           clk
+    MLNI   n  0.6  0.13  1  {en_m en}                                clk
+    MLNA   n  0.6  0.13  1  {en_x vss}                               en_m
+    MLNB   n  0.6  0.13  1  {en_l vss}                               en_x
+    MLNF   n  0.6  0.13  1  {en_m en_l}                              clk_i
+    MEN    n  1.5  0.13  2  {en_b vss en_b}                          en_l
+    MDN1   n  1.5  0.13  2  {clk_i vss clk_i}                        clk
+    MDN2   n  2    0.13  2  {clk_d vss clk_d}                        clk_i
+    MSND   n  0.6  0.13  1  {qb vss}                                 q
+    MSNC   n  1.5  0.13  1  {qb vss}                                 dp
+    MSNA   n  1.5  0.13  1  {q vss}                                  dn
+    MSNB   n  0.6  0.13  1  {q vss}                                  qb
+    MBCP   n  1.5  0.13  2  {vss dp vss}                             clk
+    MBJP   n  0.7  0.13  1  {vss dp}                                 outn_d
+    MBNP   n  0.7  0.13  1  {vss dp}                                 outp_b
+    MHNP   n  0.6  0.31  1  {vss outp_d}                             outp_b
+    MRXN   n  0.6  0.13  1  {vss xn}                                 clk
+    MANP   n  1.4  0.13  1  {vss outp_b}                             outp
+    MDOP   n  0.6  0.52  1  {vss outp}                               en_b
+    MROP   n  0.6  0.13  1  {vss outp}                               clk
+    MCNP   n  1.4  0.25  2  {vss outp vss}                           outn
+    centre n  0    0     0  {}                                       {}
+    MCNN   n  1.4  0.25  2  {vss outn vss}                           outp
+    MRON   n  0.6  0.13  1  {outn vss}                               clk
+    MDON   n  0.6  0.52  1  {outn vss}                               en_b
+    MANN   n  1.4  0.13  1  {outn_b vss}                             outn
+    MRXP   n  0.6  0.13  1  {xp vss}                                 clk
+    MHNN   n  0.6  0.31  1  {outn_d vss}                             outn_b
+    MBNN   n  0.7  0.13  1  {dn vss}                                 outn_b
+    MBJN   n  0.7  0.13  1  {dn vss}                                 outp_d
+    MBCN   n  1.5  0.13  2  {vss dn vss}                             clk
 }
 
 # ------------------------------------------------------------------------------
-# Tracks, top of the channel first
+# Tracks
 # ------------------------------------------------------------------------------
 
-# Nets on one track share it side by side; their spans are at least 1 um apart.
-# Each mirrored pair has mirrored or quiet neighbours, and en_l, en_x and en_b,
-# which hold still while the comparator evaluates, are drawn long enough to
-# shield the input and latch nets over their whole span.
+# Channel tracks, top first. Nets on one track share it side by side. The
+# latch nets are nested (xp outside outp, outn inside xn) so that each of
+# them has the mirror image of its partner's neighbours.
 set tracks {
     {vdd}
-    {clk}
-    {en_m tail_m qb_m q_m}
-    {en tail}
-    {en_l}
-    {inp}
-    {clk_d dp_s xp dn_s}
-    {dp_t xn dn_t}
-    {inn}
-    {en_x}
-    {outp}
-    {outn}
-    {en_b}
-    {outp_b outn_b}
-    {outp_d}
-    {outn_d}
-    {dp dn}
-    {q}
-    {qb}
-    {clk_i}
+    {tail}
+    {tail_m q_m dp_s dn_s}
+    {en_l qb_m outp_b outn_b}
+    {en_x q outp_d}
+    {en_m qb xp}
+    {clk_i dp_t outp dn_t}
+    {clk_d outn}
+    {en_b dp xn}
+    {en outn_d}
+    {dn}
     {vss}
 }
 
-# Slots to which tracks are drawn beyond their own drops: the shields, and
-# the B half of the input pair, which spans one slot less than the A half.
-# outn runs 4 um past its last drop to balance the wire beside the outp drops
-# in the latch, which took the extracted offset at tt from 3.0 to 0.23 mV.
-set extents {
-    en_l 48.5
-    en_x 50.3
-    en_b 50.3
-    inn  34
-    inn  48
-    xn   34.097
-    xn   47.903
-    outn 51.5
+# Gate-only nets take tracks beyond the rows, nearest first. Empty slots (-)
+# keep the clock tracks away from each other, from en_b and from the inputs.
+# Coupled to the clk edge, clk_i and en_b slowed the main tail's opening, and
+# the inputs took a differential kick.
+set far_tracks {
+    p {inp inn - - clk_i - clk}
+    n {clk - - en_b}
 }
 
 # Each pair sits on an upper and a lower track. The upper net's drops from the
@@ -166,10 +132,8 @@ set extents {
 # NMOS row run on up to the upper track, so both nets carry equal wire.
 set pairs {
     xp     xn
-    inp    inn
     outp   outn
     outp_d outn_d
-    q      qb
 }
 
 set ports {vdd vss clk en inp inn dp dn q qb}
@@ -179,7 +143,8 @@ set ports {vdd vss clk en inp inn dp dn q qb}
 # ------------------------------------------------------------------------------
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+    box values [format %.3f [expr {min($x1, $x2)}]] [format %.3f [expr {min($y1, $y2)}]] \
+               [format %.3f [expr {max($x1, $x2)}]] [format %.3f [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -191,32 +156,86 @@ proc pad {layer x y} {
     rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
+# Vertical wire with end caps, recorded for the overlap check
+set verticals {}
+proc vertical {layer net x y1 y2} {
+    global verticals
+    rect $layer [expr {$x - 0.1}] [expr {min($y1, $y2) - 0.145}] \
+                [expr {$x + 0.1}] [expr {max($y1, $y2) + 0.145}]
+    lappend verticals [list $layer $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+}
+
 proc label_at {name cell} {
     load $cell
     findlabel $name
-    set b [box values]
-    return [lrange $b 0 1]
+    return [lrange [box values] 0 1]
 }
 
 # ------------------------------------------------------------------------------
-# Generate one cell per device size
+# Generate one cell per device shape
 # ------------------------------------------------------------------------------
 
 array set cells {}
-foreach {name type w l slot drain gate source} $devices {
-    set key $type/$w/$l
+foreach {name type w l nf contacts gates} $devices {
+    if {$name eq "centre"} continue
+    set key $type/$w/$l/$nf
     if {[info exists cells($key)]} continue
     set model [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
-    set cell [magic::gencell_makecell sg13g2::$model w $w l $l nf 1 guard 1]
-    set offset_d [lindex [label_at D $cell] 0]
-    set offset_s [lindex [label_at S $cell] 0]
-    set gate_y   [lindex [label_at G $cell] 1]
-    set ring_y   [expr {-[lindex [label_at B $cell] 1]}]
-    set cells($key) [list $cell $offset_d $offset_s $gate_y $ring_y]
+    set cell [magic::gencell_makecell sg13g2::$model w $w l $l nf $nf guard 1]
+    if {$nf == 1} {
+        set first  [lindex [label_at D $cell] 0]
+        set second [lindex [label_at S $cell] 0]
+        set gate_y [lindex [label_at G $cell] 1]
+    } else {
+        set first  [lindex [label_at D0 $cell] 0]
+        set second [lindex [label_at S1 $cell] 0]
+        set gate_y [lindex [label_at G0 $cell] 1]
+    }
+    load $cell
+    set half_x [lindex [property FIXED_BBOX] 2]
+    set ring_y [expr {-[lindex [label_at B $cell] 1]}]
+    set cells($key) [list $cell $first [expr {$second - $first}] $gate_y $half_x $ring_y]
 }
 
 # ------------------------------------------------------------------------------
-# Place rows
+# Pack rows outward from the centre
+# ------------------------------------------------------------------------------
+
+proc halves {type} {
+    global devices
+    set left_half {}
+    set right_half {}
+    set seen_centre 0
+    foreach {name t w l nf contacts gates} $devices {
+        if {$t ne $type} continue
+        if {$name eq "centre"} {
+            set seen_centre 1
+        } elseif {$seen_centre} {
+            lappend right_half $name
+        } else {
+            set left_half [linsert $left_half 0 $name]
+        }
+    }
+    return [list $right_half $left_half]
+}
+
+foreach {name type w l nf contacts gates} $devices {
+    if {$name eq "centre"} continue
+    set shape($name) [list $type $w $l $nf $contacts $gates]
+    set half_width($name) [lindex $cells($type/$w/$l/$nf) 4]
+}
+
+lassign [halves p] right_half left_half
+foreach half [list $right_half $left_half] sign {1 -1} {
+    set edge [expr {$gap / 2.0}]
+    foreach name $half {
+        set place_x($name) [expr {$sign * ($edge + 0.15 + $half_width($name))}]
+        set edge [expr {$edge + 0.3 + 2 * $half_width($name) + $gap}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Tracks in the channel and beyond the rows
 # ------------------------------------------------------------------------------
 
 load comparator
@@ -227,6 +246,7 @@ foreach row $tracks {
         set track_y($net) [expr {$rail_p - $channel_gap - $index * $track_pitch}]
         set track_low($net) 1e9
         set track_high($net) -1e9
+        set track_nets($net) 1
     }
     incr index
 }
@@ -252,85 +272,241 @@ proc reach {net x} {
     set track_high($net) [expr {max($track_high($net), $x)}]
 }
 
-# NMOS gates on clk take a track of their own under the NMOS row, fed from
-# the left end. Run through the channel, they coupled the clock edge into
-# outp and outn unequally.
-set lowest_stack $rail_n
-foreach {name type w l slot drain gate source} $devices {
-    lassign $cells($type/$w/$l) cell offset_d offset_s gate_y ring_y
-    if {$type eq "n"} {
-        set lowest_stack [expr {min($lowest_stack, $rail_n - 2 * $ring_y - $gate_y - 0.45)}]
+# Rows and the stacks beyond them
+set highest_stack $rail_p
+set lowest_stack  $rail_n
+foreach {name type w l nf contacts gates} $devices {
+    if {$name eq "centre"} continue
+    lassign $cells($type/$w/$l/$nf) cell first pitch gate_y half_x ring_y
+    if {$type eq "p"} {
+        set place_y($name) [expr {$rail_p + $ring_y}]
+        set highest_stack [expr {max($highest_stack, $place_y($name) + $gate_y + 0.45)}]
+    } else {
+        set place_y($name) [expr {$rail_n - $ring_y}]
+        set lowest_stack [expr {min($lowest_stack, $place_y($name) - $gate_y - 0.45)}]
     }
 }
-set track_y(clk_low) [expr {$lowest_stack - 0.8}]
-set track_low(clk_low) 1e9
-set track_high(clk_low) -1e9
+foreach {type nets} $far_tracks {
+    set index 0
+    foreach net $nets {
+        if {$net eq "-"} {
+            incr index
+            continue
+        }
+        if {$type eq "p"} {
+            set y [expr {$highest_stack + 0.8 + $index * $far_pitch}]
+        } else {
+            set y [expr {$lowest_stack - 0.8 - $index * $far_pitch}]
+        }
+        set far($net,$type) $net/$type
+        set track_y($net/$type) $y
+        set track_low($net/$type) 1e9
+        set track_high($net/$type) -1e9
+        incr index
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Terminal geometry
+# ------------------------------------------------------------------------------
+
+# Contacts as {net x}, gate groups as {net first_x last_x}, and the drops
+# that a cell centred at x sends to the channel as {layer net x y1 y2}
+proc contacts_of {name x} {
+    global shape cells
+    lassign $shape($name) type w l nf contacts gates
+    lassign $cells($type/$w/$l/$nf) cell first pitch
+    set result {}
+    set index 0
+    foreach net $contacts {
+        lappend result $net [expr {$x + $first + $index * $pitch}]
+        incr index
+    }
+    return $result
+}
+
+proc groups_of {name x} {
+    global shape cells
+    lassign $shape($name) type w l nf contacts gates
+    lassign $cells($type/$w/$l/$nf) cell first pitch
+    if {[llength $gates] == 1} {
+        set gates [lrepeat $nf $gates]
+    }
+    set result {}
+    set start 0
+    for {set finger 1} {$finger <= $nf} {incr finger} {
+        if {$finger == $nf || [lindex $gates $finger] ne [lindex $gates $start]} {
+            lappend result [lindex $gates $start] \
+                [expr {$x + $first + ($start + 0.5) * $pitch}] \
+                [expr {$x + $first + ($finger - 0.5) * $pitch}]
+            set start $finger
+        }
+    }
+    return $result
+}
+
+proc gate_target {net type} {
+    global far
+    if {[info exists far($net,$type)]} {
+        return $far($net,$type)
+    }
+    return $net
+}
+
+proc drops_of {name x} {
+    global shape cells place_y track_y
+    lassign $shape($name) type w l nf
+    lassign $cells($type/$w/$l/$nf) cell first pitch gate_y
+    set y $place_y($name)
+    set away [expr {$type eq "p" ? 1.0 : -1.0}]
+    set result {}
+    foreach {net xs} [contacts_of $name $x] {
+        lappend result [list metal3 $net $xs $y [drop_end $net $type]]
+    }
+    foreach {net x1 x2} [groups_of $name $x] {
+        if {[gate_target $net $type] eq $net} {
+            lappend result [list metal5 $net [expr {($x1 + $x2) / 2}] \
+                [expr {$y + $away * ($gate_y + 0.45)}] [drop_end $net $type]]
+        }
+    }
+    return $result
+}
+
+proc clash {drops others} {
+    foreach a $drops {
+        lassign $a layer net x y1 y2
+        foreach b $others {
+            lassign $b layer_b net_b x_b y1_b y2_b
+            set apart [expr {abs($x - $x_b)}]
+            if {$layer ne $layer_b || $apart >= 0.41 || ($net eq $net_b && $apart < 0.01)} continue
+            if {min($y1, $y2) < max($y1_b, $y2_b) + 0.5 && min($y1_b, $y2_b) < max($y1, $y2) + 0.5} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# ------------------------------------------------------------------------------
+# Pack the NMOS row clear of the PMOS drops
+# ------------------------------------------------------------------------------
+
+# NMOS drops must not share a column with PMOS drops of another net over the
+# channel. Mirrored cells move outward together, in 50 nm steps, so the core
+# stays symmetric.
+set upper_drops {}
+foreach name [concat {*}[halves p]] {
+    lappend upper_drops {*}[drops_of $name $place_x($name)]
+}
+lassign [halves n] right_half left_half
+set edge_right [expr {$gap / 2.0}]
+set edge_left  [expr {$gap / 2.0}]
+for {set index 0} {$index < max([llength $right_half], [llength $left_half])} {incr index} {
+    set pair {}
+    foreach name [list [lindex $right_half $index] [lindex $left_half $index]] \
+            edge [list $edge_right $edge_left] sign {1 -1} {
+        if {$name ne ""} {
+            lappend pair $name $edge $sign
+        }
+    }
+    set shift 0.0
+    while {$shift < 3.0} {
+        set clear 1
+        foreach {name edge sign} $pair {
+            set x [expr {$sign * ($edge + $shift + 0.15 + $half_width($name))}]
+            if {[clash [drops_of $name $x] $upper_drops]} {
+                set clear 0
+            }
+        }
+        if {$clear} break
+        set shift [expr {$shift + 0.05}]
+    }
+    foreach {name edge sign} $pair {
+        set place_x($name) [expr {$sign * ($edge + $shift + 0.15 + $half_width($name))}]
+        set next [expr {$edge + $shift + 0.3 + 2 * $half_width($name) + $gap}]
+        if {$sign > 0} {
+            set edge_right $next
+        } else {
+            set edge_left $next
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Place devices and drop their terminals
+# ------------------------------------------------------------------------------
 
 set left  1e9
 set right -1e9
 set highest_p $rail_p
-foreach {name type w l slot drain gate source} $devices {
-    lassign $cells($type/$w/$l) cell offset_d offset_s gate_y ring_y
+foreach {name type w l nf contacts gates} $devices {
+    if {$name eq "centre"} continue
+    lassign $cells($type/$w/$l/$nf) cell first pitch gate_y half_x ring_y
+    set x $place_x($name)
+    set y $place_y($name)
+    set away [expr {$type eq "p" ? 1.0 : -1.0}]
     if {$type eq "p"} {
-        set x [expr {$slot * $pitch}]
-        set y [expr {$rail_p + $ring_y}]
-        set away 1.0
         set highest_p [expr {max($highest_p, $y + $ring_y)}]
-    } else {
-        set x [expr {($slot + 0.5) * $pitch}]
-        set y [expr {$rail_n - $ring_y}]
-        set away -1.0
     }
-    set left  [expr {min($left, $x - 1.4)}]
-    set right [expr {max($right, $x + 1.4)}]
+    set left  [expr {min($left, $x - $half_x - 0.6)}]
+    set right [expr {max($right, $x + $half_x + 0.6)}]
     box values 0 0 0 0
     getcell $cell child 0 0 parent [format %.3f $x] [format %.3f $y]
     identify $name
 
-    # Source and drain drop to their tracks on Metal3. The Metal2 pads are
-    # widened outward, away from the gate pads, to meet the Metal2 area rule.
-    foreach net [list $drain $source] offset [list $offset_d $offset_s] {
-        set xs [expr {$x + $offset}]
-        set outward [expr {$offset < 0 ? -0.45 : 0.45}]
-        rect metal2 [expr {min($xs - 0.1, $xs + $outward)}] [expr {$y - 0.145}] \
-                    [expr {max($xs + 0.1, $xs + $outward)}] [expr {$y + 0.145}]
+    # Source and drain drop to their tracks on Metal3. A single finger's
+    # Metal2 pads are widened outward to meet the Metal2 area rule.
+    set index 0
+    foreach {net xs} [contacts_of $name $x] {
+        if {$nf == 1} {
+            set outward [expr {$index == 0 ? -0.45 : 0.45}]
+            rect metal2 [expr {min($xs - 0.1, $xs + $outward)}] [expr {$y - 0.145}] \
+                        [expr {max($xs + 0.1, $xs + $outward)}] [expr {$y + 0.145}]
+        }
         cut via2 $xs $y
-        set yt $track_y($net)
-        set ye [drop_end $net $type]
-        rect metal3 [expr {$xs - 0.1}] [expr {min($y, $ye) - 0.145}] \
-                    [expr {$xs + 0.1}] [expr {max($y, $ye) + 0.145}]
-        cut via3 $xs $yt
+        vertical metal3 $net $xs $y [drop_end $net $type]
+        cut via3 $xs $track_y($net)
         reach $net $xs
+        incr index
     }
 
-    # The gate is taken from the pad away from the channel, lifted to Metal5
-    # beyond the ring and dropped to its track. The other pad is only
-    # lengthened for the Metal2 area rule.
-    set near [expr {$y - $away * $gate_y}]
-    set far  [expr {$y + $away * $gate_y}]
-    set stack [expr {$far + $away * 0.45}]
-    rect metal2 [expr {$x - 0.1}] [expr {min($far, $stack) - 0.145}] \
-                [expr {$x + 0.1}] [expr {max($far, $stack) + 0.145}]
-    rect metal2 [expr {$x - 0.1}] [expr {min($near, $near - $away * 0.58) - 0.145}] \
-                [expr {$x + 0.1}] [expr {max($near, $near - $away * 0.58) + 0.145}]
-    cut via2 $x $stack
-    pad metal3 $x $stack
-    cut via3 $x $stack
-    pad metal4 $x $stack
-    cut via4 $x $stack
-    if {$type eq "n" && $gate eq "clk"} {
-        set gate clk_low
+    # Gates of one net side by side form a group on Metal2 straps. The group
+    # is taken from the far pads, lifted to Metal5 beyond the ring and
+    # dropped to its track. The near pads are strapped or lengthened only
+    # for the Metal2 area rule, and Metal1 joins the pads of a group, whose
+    # generated pads lie closer than the Metal1 spacing.
+    set near  [expr {$y - $away * $gate_y}]
+    set far_y [expr {$y + $away * $gate_y}]
+    set stack [expr {$far_y + $away * 0.45}]
+    foreach {net x1 x2} [groups_of $name $x] {
+        set xg [expr {($x1 + $x2) / 2}]
+        rect metal2 [expr {$x1 - 0.1}] [expr {$far_y - 0.145}] [expr {$x2 + 0.1}] [expr {$far_y + 0.145}]
+        foreach row [list $near $far_y] {
+            rect metal1 [expr {$x1 - 0.215}] [expr {$row - 0.105}] [expr {$x2 + 0.215}] [expr {$row + 0.105}]
+        }
+        if {$x1 == $x2} {
+            rect metal2 [expr {$x1 - 0.1}] [expr {$near + $away * 0.145}] \
+                        [expr {$x1 + 0.1}] [expr {$near - $away * 0.725}]
+        } else {
+            rect metal2 [expr {$x1 - 0.1}] [expr {$near - 0.145}] [expr {$x2 + 0.1}] [expr {$near + 0.145}]
+        }
+        rect metal2 [expr {$xg - 0.1}] [expr {$far_y - $away * 0.145}] \
+                    [expr {$xg + 0.1}] [expr {$stack + $away * 0.145}]
+        cut via2 $xg $stack
+        pad metal3 $xg $stack
+        cut via3 $xg $stack
+        pad metal4 $xg $stack
+        cut via4 $xg $stack
+        set target [gate_target $net $type]
+        if {$target eq $net} {
+            set ye [drop_end $net $type]
+        } else {
+            set ye $track_y($target)
+        }
+        vertical metal5 $net $xg $stack $ye
+        cut via4 $xg $track_y($target)
+        reach $target $xg
     }
-    set yt $track_y($gate)
-    set ye [drop_end $gate $type]
-    rect metal5 [expr {$x - 0.1}] [expr {min($stack, $ye) - 0.145}] \
-                [expr {$x + 0.1}] [expr {max($stack, $ye) + 0.145}]
-    cut via4 $x $yt
-    reach $gate $x
-}
-
-foreach {net slot} $extents {
-    reach $net [expr {$slot * $pitch}]
 }
 
 # ------------------------------------------------------------------------------
@@ -347,35 +523,88 @@ foreach net {vdd vss} x [list [expr {$left - 2.2}] [expr {$left - 3.2}]] \
     cut via1 $x $rail
     pad metal2 $x $rail
     cut via2 $x $rail
-    set yt $track_y($net)
-    rect metal3 [expr {$x - 0.1}] [expr {min($rail, $yt) - 0.145}] \
-                [expr {$x + 0.1}] [expr {max($rail, $yt) + 0.145}]
-    cut via3 $x $yt
+    vertical metal3 $net $x $rail $track_y($net)
+    cut via3 $x $track_y($net)
     reach $net $x
 }
 
-set x [expr {$left - 1.2}]
-cut via4 $x $track_y(clk_low)
-rect metal5 [expr {$x - 0.1}] [expr {$track_y(clk_low) - 0.145}] \
-            [expr {$x + 0.1}] [expr {$track_y(clk) + 0.145}]
-cut via4 $x $track_y(clk)
-reach clk $x
-reach clk_low $x
+# Far tracks join their channel track, or the far track of the other row,
+# on Metal5 left of the rows
+set x [expr {$left - 1.0}]
+foreach {type nets} $far_tracks {
+    foreach net $nets {
+        if {$net eq "-"} continue
+        if {[info exists track_nets($net)]} {
+            set other $net
+        } elseif {$type eq "p" && [info exists far($net,n)]} {
+            set other $far($net,n)
+        } else {
+            continue
+        }
+        vertical metal5 $net $x $track_y($net/$type) $track_y($other)
+        cut via4 $x $track_y($net/$type)
+        cut via4 $x $track_y($other)
+        reach $net/$type $x
+        reach $other $x
+        set x [expr {$x - 0.6}]
+    }
+}
 
 # ------------------------------------------------------------------------------
 # Tracks and ports
 # ------------------------------------------------------------------------------
 
-foreach net [concat {*}$tracks clk_low] {
+set drawn {}
+foreach row $tracks {
+    foreach net $row {
+        lappend drawn $net
+    }
+}
+foreach {type nets} $far_tracks {
+    foreach net $nets {
+        if {$net eq "-"} continue
+        lappend drawn $net/$type
+    }
+}
+foreach net $drawn {
+    if {$track_low($net) > $track_high($net)} continue
     rect metal4 [expr {$track_low($net) - 0.25}] [expr {$track_y($net) - 0.13}] \
                 [expr {$track_high($net) + 0.25}] [expr {$track_y($net) + 0.13}]
+    puts [format "track %-10s y %7.2f  x %7.2f .. %7.2f" $net $track_y($net) $track_low($net) $track_high($net)]
+}
+
+# Nets sharing a track keep 1 um apart
+foreach row $tracks {
+    foreach a $row {
+        foreach b $row {
+            if {$a ne $b && $track_low($a) <= $track_low($b) && $track_high($a) + 1.0 > $track_low($b)} {
+                puts "comparator: $a and $b overlap on their track"
+            }
+        }
+    }
+}
+
+# Drops of different nets on one layer must not meet
+foreach a $verticals {
+    lassign $a layer net x y1 y2
+    foreach b $verticals {
+        lassign $b layer_b net_b x_b y1_b y2_b
+        if {$layer ne $layer_b || $net eq $net_b || $x > $x_b} continue
+        if {abs($x - $x_b) < 0.41 && $y1 < $y2_b + 0.5 && $y1_b < $y2 + 0.5} {
+            puts "comparator: $layer drops of $net and $net_b meet at x $x"
+        }
+    }
 }
 
 set number 1
 foreach net $ports {
-    set x [expr {$track_low($net) - 0.25}]
-    box values [format %.3f $x] [format %.3f [expr {$track_y($net) - 0.13}]] \
-               [format %.3f [expr {$x + 0.4}]] [format %.3f [expr {$track_y($net) + 0.13}]]
+    set track $net
+    if {![info exists track_nets($net)]} {
+        set track $net/p
+    }
+    set x [expr {$track_low($track) - 0.25}]
+    box values [format %.3f $x] [format %.3f [expr {$track_y($track) - 0.13}]] \
+               [format %.3f [expr {$x + 0.4}]] [format %.3f [expr {$track_y($track) + 0.13}]]
     label $net c metal4
     port make $number
     incr number
@@ -386,6 +615,7 @@ foreach net $ports {
 # ------------------------------------------------------------------------------
 
 select top cell
+puts "comparator: area [box values]"
 drc check
 drc catchup
 puts "comparator: Magic DRC count [drc list count total]"
