@@ -68,16 +68,16 @@ set periphery_devices {
     MTE    p  5    0.13  8  {tail_m vdd tail_m vdd tail_m vdd tail_m vdd tail_m} en_b
     MTM    p  5    0.13  8  {tail tail_m tail tail_m tail tail_m tail tail_m tail} clk_d
     MTF    p  4    0.13  4  {tail tail_m tail tail_m tail}            clk
-    MSPC   p  2    0.13  1  {qb_m vdd}                               q
-    MSPD   p  2    0.13  1  {qb qb_m}                                dp
-    MSPB   p  2    0.13  1  {q q_m}                                  dn
-    MSPA   p  2    0.13  1  {q_m vdd}                                qb
     MBQP   p  3    0.13  2  {vdd dp_s vdd}                           clk
     MBIP   p  3    0.13  2  {dp_s dp_t dp_s}                         outn_d
     MBPP   p  3    0.13  2  {dp_t dp dp_t}                           outp_b
     MHPP   p  1.4  0.13  1  {vdd outp_d}                             outp_b
     MZPP   p  1    0.13  1  {vdd outp_b}                             clk_i
+    MSPA   p  2    0.13  1  {q_m vdd}                                qb
+    MSPB   p  2    0.13  1  {q q_m}                                  dn
     centre p  0    0     0  {}                                       {}
+    MSPD   p  2    0.13  1  {qb qb_m}                                dp
+    MSPC   p  2    0.13  1  {qb_m vdd}                               q
     MZPN   p  1    0.13  1  {outn_b vdd}                             clk_i
     MHPN   p  1.4  0.13  1  {outn_d vdd}                             outn_b
     MBPN   p  3    0.13  2  {dn_t dn dn_t}                           outn_b
@@ -90,15 +90,15 @@ set periphery_devices {
     MEN    n  1.5  0.13  2  {en_b vss en_b}                          en_l
     MDN1   n  1.5  0.13  2  {clk_i vss clk_i}                        clk
     MDN2   n  2    0.13  2  {clk_d vss clk_d}                        clk_i
-    MSND   n  0.6  0.13  1  {qb vss}                                 q
-    MSNC   n  1.5  0.13  1  {qb vss}                                 dp
-    MSNA   n  1.5  0.13  1  {q vss}                                  dn
-    MSNB   n  0.6  0.13  1  {q vss}                                  qb
     MBCP   n  1.5  0.13  2  {vss dp vss}                             clk
     MBJP   n  0.7  0.13  1  {vss dp}                                 outn_d
     MBNP   n  0.7  0.13  1  {vss dp}                                 outp_b
     MHNP   n  0.6  0.31  1  {vss outp_d}                             outp_b
+    MSNB   n  0.6  0.13  1  {q vss}                                  qb
+    MSNA   n  1.5  0.13  1  {q vss}                                  dn
     centre n  0    0     0  {}                                       {}
+    MSNC   n  1.5  0.13  1  {qb vss}                                 dp
+    MSND   n  0.6  0.13  1  {qb vss}                                 q
     MHNN   n  0.6  0.31  1  {outn_d vss}                             outn_b
     MBNN   n  0.7  0.13  1  {dn vss}                                 outn_b
     MBJN   n  0.7  0.13  1  {dn vss}                                 outp_d
@@ -110,36 +110,34 @@ set periphery_devices {
 # ------------------------------------------------------------------------------
 
 # Channel tracks, top first. Nets on one track share it side by side. The
-# latch nets are nested (xp outside outp, outn inside xn) so that each of
-# them has the mirror image of its partner's neighbours. Nets joined to the
-# other band have a track row of their own, so that a join may lengthen it.
+# latch nets are nested (xp outside outp, outn inside xn) between the vdd and
+# vss tracks, so that each of them has the mirror image of its partner's
+# neighbours. The SR latch sits between the detector halves, so dp and dn
+# cross the centre with equal length.
 set core_tracks {
     {tail}
+    {vdd}
     {xp}
-    {xn}
     {outp}
     {outn}
-    {vdd}
-    {outp_b}
-    {outn_b}
+    {xn}
     {vss}
+    {outp_b outn_b}
 }
 
 set periphery_tracks {
     {vdd}
     {tail}
-    {tail_m q_m dp_s dn_s}
-    {outp_b}
-    {outn_b}
-    {en_l qb_m}
-    {en_x q outp_d}
-    {en_m qb}
+    {tail_m dp_s dn_s}
+    {en_l q_m qb_m}
+    {en_x outp_b outn_b}
+    {en_m q}
     {clk_i dp_t dn_t}
-    {clk_d}
-    {en_b}
-    {dp}
-    {en outn_d}
-    {dn}
+    {outp_d}
+    {outn_d}
+    {clk_d qb}
+    {en_b dp}
+    {en dn}
     {vss}
 }
 
@@ -167,11 +165,22 @@ set core_pairs {
 
 set periphery_pairs {
     outp_d outn_d
+    dp     dn
 }
 
+# Trims lengthen a track at its outer end, in um. They balance the latch
+# wiring, which sets the systematic offset: at the low common mode each um of
+# outn track moves it by about 5 mV (extracted, tt).
+set core_trims {
+    outn  1.1
+    xp    1.1
+}
+
+set periphery_trims {}
+
 set bands [list \
-    core      $core_devices      $core_tracks      $core_far_tracks      $core_pairs \
-    periphery $periphery_devices $periphery_tracks $periphery_far_tracks $periphery_pairs]
+    core      $core_devices      $core_tracks      $core_far_tracks      $core_pairs      $core_trims \
+    periphery $periphery_devices $periphery_tracks $periphery_far_tracks $periphery_pairs $periphery_trims]
 
 # Joins between the bands as net, core track and periphery track
 set joins {
@@ -284,7 +293,7 @@ proc halves {type} {
 # Bands
 # ------------------------------------------------------------------------------
 
-foreach {band devices tracks far_tracks pairs} $bands {
+foreach {band devices tracks far_tracks pairs trims} $bands {
     foreach table {track_y track_low track_high track_nets far reach_to} {
         array unset $table
     }
@@ -648,6 +657,16 @@ foreach {band devices tracks far_tracks pairs} $bands {
             lappend drawn $net/$type
         }
     }
+
+    # Trims lengthen a track at its outer end
+    foreach {net length} $trims {
+        if {$track_low($net) + $track_high($net) < 0} {
+            set track_low($net) [expr {$track_low($net) - $length}]
+        } else {
+            set track_high($net) [expr {$track_high($net) + $length}]
+        }
+    }
+
     foreach net $drawn {
         if {$track_low($net) > $track_high($net)} continue
         rect metal4 [expr {$track_low($net) - 0.25}] [expr {$track_y($net) - 0.13}] \

@@ -636,3 +636,65 @@ C {devices/lab_pin.sym} 7620 1770 0 1 {name=l305 lab=qb}
 C {devices/lab_pin.sym} 7580 1800 0 0 {name=l306 lab=q}
 C {devices/lab_pin.sym} 7620 1830 0 1 {name=l307 lab=vss}
 C {devices/lab_pin.sym} 7620 1800 0 1 {name=l308 lab=vss}
+T {WIRE LOADS} 560 1360 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 600 1500 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 600 1470 0 1 {name=l309 lab=clk}
+C {devices/lab_pin.sym} 600 1530 0 1 {name=l310 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 940 1500 0 0 {name=CW2 model=cparasitic C=0.5f spiceprefix=X}
+C {devices/lab_pin.sym} 940 1470 0 1 {name=l311 lab=clk_i}
+C {devices/lab_pin.sym} 940 1530 0 1 {name=l312 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1620 1500 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1470 0 1 {name=l315 lab=en_b}
+C {devices/lab_pin.sym} 1620 1530 0 1 {name=l316 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1960 1500 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1960 1470 0 1 {name=l317 lab=tail_m}
+C {devices/lab_pin.sym} 1960 1530 0 1 {name=l318 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 1700 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 600 1670 0 1 {name=l319 lab=tail}
+C {devices/lab_pin.sym} 600 1730 0 1 {name=l320 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 940 1700 0 0 {name=CW7 model=cparasitic C=1.5f spiceprefix=X}
+C {devices/lab_pin.sym} 940 1670 0 1 {name=l321 lab=xp}
+C {devices/lab_pin.sym} 940 1730 0 1 {name=l322 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 1700 0 0 {name=CW8 model=cparasitic C=1.5f spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1670 0 1 {name=l323 lab=xn}
+C {devices/lab_pin.sym} 1280 1730 0 1 {name=l324 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1620 1700 0 0 {name=CW9 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1670 0 1 {name=l325 lab=outp}
+C {devices/lab_pin.sym} 1620 1730 0 1 {name=l326 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1960 1700 0 0 {name=CW10 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1960 1670 0 1 {name=l327 lab=outn}
+C {devices/lab_pin.sym} 1960 1730 0 1 {name=l328 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 1900 0 0 {name=CW11 model=cparasitic C=0.5f spiceprefix=X}
+C {devices/lab_pin.sym} 600 1870 0 1 {name=l329 lab=outp_b}
+C {devices/lab_pin.sym} 600 1930 0 1 {name=l330 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 940 1900 0 0 {name=CW12 model=cparasitic C=0.5f spiceprefix=X}
+C {devices/lab_pin.sym} 940 1870 0 1 {name=l331 lab=outn_b}
+C {devices/lab_pin.sym} 940 1930 0 1 {name=l332 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 1900 0 0 {name=CW13 model=cparasitic C=0.5f spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1870 0 1 {name=l333 lab=outp_d}
+C {devices/lab_pin.sym} 1280 1930 0 1 {name=l334 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1620 1900 0 0 {name=CW14 model=cparasitic C=0.5f spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1870 0 1 {name=l335 lab=outn_d}
+C {devices/lab_pin.sym} 1620 1930 0 1 {name=l336 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1960 1900 0 0 {name=CW15 model=cparasitic C=0.5f spiceprefix=X}
+C {devices/lab_pin.sym} 1960 1870 0 1 {name=l337 lab=dp_t}
+C {devices/lab_pin.sym} 1960 1930 0 1 {name=l338 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 2100 0 0 {name=CW16 model=cparasitic C=0.5f spiceprefix=X}
+C {devices/lab_pin.sym} 600 2070 0 1 {name=l339 lab=dn_t}
+C {devices/lab_pin.sym} 600 2130 0 1 {name=l340 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 940 2100 0 0 {name=CW17 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 940 2070 0 1 {name=l341 lab=dp}
+C {devices/lab_pin.sym} 940 2130 0 1 {name=l342 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 2100 0 0 {name=CW18 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2070 0 1 {name=l343 lab=dn}
+C {devices/lab_pin.sym} 1280 2130 0 1 {name=l344 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1620 2100 0 0 {name=CW19 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2070 0 1 {name=l345 lab=q}
+C {devices/lab_pin.sym} 1620 2130 0 1 {name=l346 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1960 2100 0 0 {name=CW20 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1960 2070 0 1 {name=l347 lab=qb}
+C {devices/lab_pin.sym} 1960 2130 0 1 {name=l348 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 1500 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1470 0 1 {name=l313 lab=clk_d}
+C {devices/lab_pin.sym} 1280 1530 0 1 {name=l314 lab=vss}
+T {Estimated wiring, to be replaced by extraction.} 560 2260 0 0 0.25 0.25 {}
