@@ -310,6 +310,52 @@ unless it says extracted.
   the clock tracks the low case at tt was decided wrong (extracted). Empty
   track slots now keep the clock tracks apart from each other and from the
   inputs.
+* The third layout is drawn as two bands of the same rows and channels. The
+  core band holds the input pair, the latch with its reset and disable
+  devices and the output inverters, so its channel carries only the latch
+  nets. The periphery band below it holds the detectors and decision gates
+  under the core, with the SR latch between the detector halves and the
+  tails, clock drivers and enable latch to the left. Metal5 columns join
+  the nets of both bands. Every source and drain drop starts at the channel
+  end of its contact's Metal2 stripe rather than its centre, and the latch
+  PMOS are two 2 um fingers a side. Its area is 2585 um2.
+* The first two-band layout met block_delay at every corner (0.408, 0.899,
+  0.876 and 0.273 ns at tt, ss_cold, ss_hot and ff_hot, ``signoff run
+  signoff/comparator.toml``, extracted), but only through its systematic
+  offset. At tt the 0.08 V case still decided for dp at -64 mV and the
+  vcm_high case at -16 mV (comparator_block deck by hand, extracted). Its
+  tracks put xp beside tail and xn beside outp (3.3 fF more from tail to xp
+  than to xn), and dn ran past the SR latch to the left. The latch tracks
+  are now nested between the vdd and vss tracks and the SR latch sits
+  between the detector halves, so dp and dn cross the centre with equal
+  length. The comparator_block bench applies only a positive input, so an
+  offset that favours dp shortens the measured delay instead of failing it.
+  A case of the opposite sign would catch it.
+* The offset at the low common mode is very sensitive to the balance of
+  the latch wiring. An ideal 0.2 fF on outp and 0.1 fF on xp moved it from
+  -4.4 mV to within 1 mV, and each um of outn track moved it by about
+  5 mV (tt, extracted). The outn and xp tracks are lengthened by 1.1 um,
+  which leaves +0.19 mV at 0.08 V and -0.06 mV at vcm_high (bisected to
+  0.125 mV, comparator_block deck by hand, extracted).
+* Balanced, the third layout carries 15.9 and 16.3 fF on outp and outn,
+  19 fF on xp and xn, 32 fF on clk, 25 fF on clk_i, 19 fF on clk_d and 8 to
+  14 fF on the detector nodes. It decides in 0.537 ns at tt and 0.347 ns at
+  ff_hot and decides nothing within the low phase at ss_cold and ss_hot
+  (``signoff run signoff/comparator.toml``, extracted). DRC is clean and
+  netgen matches it against the schematic without its wire loads, which
+  therefore stay in place.
+* Scaling every wiring capacitor of that extraction by 0.5 gave 0.833 ns at
+  ss_cold, while halving only the latch nets, only the detector nets or
+  only the clock nets (clk, clk_i, clk_d, en_b) left it undecided
+  (comparator_block deck by hand, extracted). The whole comparator's wiring
+  must roughly halve again. Bands of the kit's cells, each in its own guard
+  ring with every terminal dropped to a track channel, do not reach that.
+  The latch core still needs its own Metal1 and Metal2 wiring between
+  abutted devices.
+* A track pitch and channel gap of 0.5 um instead of 0.6 and 0.7 um raised
+  outp to 16.4 fF and xp to 20.7 fF (extracted), so the wider pitch stays.
+  Input pair fingers of 4.2 um, half as many, lowered xp only from 18 to
+  17.3 fF (extracted, with the earlier track order) and were not kept.
 
 14. Follower control latches and drawn wiring
 =============================================
