@@ -344,11 +344,12 @@ unless it says extracted.
   (``signoff run signoff/comparator.toml``, extracted). DRC is clean and
   netgen matches it against the schematic without its wire loads, which
   therefore stay in place.
-* Scaling every wiring capacitor of that extraction by 0.5 gave 0.833 ns at
-  ss_cold, while halving only the latch nets, only the detector nets or
-  only the clock nets (clk, clk_i, clk_d, en_b) left it undecided
-  (comparator_block deck by hand, extracted). The whole comparator's wiring
-  must roughly halve again. Bands of the kit's cells, each in its own guard
+* Scaling every wiring capacitor of that extraction by 0.7 gave 0.928 ns at
+  ss_cold and 0.807 ns at ss_hot, by 0.6 gave 0.878 and 0.768 ns, and by
+  0.5 gave 0.833 ns at ss_cold. Halving only the latch nets, only the
+  detector nets or only the clock nets (clk, clk_i, clk_d, en_b) left
+  ss_cold undecided (comparator_block deck by hand, extracted). The whole
+  comparator's wiring must therefore fall by about 40 percent. Bands of the kit's cells, each in its own guard
   ring with every terminal dropped to a track channel, do not reach that.
   The latch core still needs its own Metal1 and Metal2 wiring between
   abutted devices.
