@@ -357,6 +357,11 @@ unless it says extracted.
   outp to 16.4 fF and xp to 20.7 fF (extracted), so the wider pitch stays.
   Input pair fingers of 4.2 um, half as many, lowered xp only from 18 to
   17.3 fF (extracted, with the earlier track order) and were not kept.
+* The comparator_block bench applied only +3 mV, so the unbalanced layout
+  above, with its offset favouring dp, passed as fast. The bench now applies
+  3 mV of both signs at both common modes. The third layout then reads
+  0.537 ns at tt and 0.359 ns at ff_hot, the negative cases being the
+  slower at ff_hot (``signoff run signoff/comparator.toml``, extracted).
 
 14. Follower control latches and drawn wiring
 =============================================

@@ -55,7 +55,7 @@ The drawn cells have configurations of their own, `signoff/follower.toml` and `s
 | cell | DRC | LVS | row | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|---|
 | follower (21,830 um2) | clean | match | follower_open <= 0.9 ns | 0.499 | 0.821 | 0.877 | 0.342 | signed off (SIGNOFF PASS) |
-| comparator (2,585 um2) | clean | devices matched by netgen, refused while the schematic keeps its wire loads | block_delay <= 0.9 ns | 0.537 | none | none | 0.347 | open, pending |
+| comparator (2,585 um2) | clean | devices matched by netgen, refused while the schematic keeps its wire loads | block_delay <= 0.9 ns | 0.537 | none | none | 0.359 | open, pending |
 
 The drawn follower costs ENOB and power in the channel. Its top-plate switches couple about 13 fF from each follower output into their own top plates, so the other sub-SAR's reset and track kick signal-dependent errors into the converting one (design notes, note 15), and it draws 614 uA at tt against 277 uA for its schematic. The channel's ENOB at tt is 7.36 bit with the follower's schematic (`signoff sim signoff/channel.toml channel --corner tt --schematic`). The one-bit loop held at the four crossed corners of `make crossed`, which was run with an earlier follower (design notes, note 17).
 
