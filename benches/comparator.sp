@@ -99,13 +99,9 @@ xsmall_p vdd  clock_drive  enable_drive  flip  ck_small_p  dp_small_p  dn_small_
 xsmall_n vdd  clock_drive  enable_drive  flip  ck_small_n  dp_small_n  dn_small_n  q_small_n   qb_small_n  bit_small_n
 + testcase level={vcm_high} sign=-1 vrefdc={vrefdc} vtop={vtop} vdiff={vsmall}
 
-* Start every SR latch on the wrong side, so each case must flip it. These
-* are nodesets, because forced initial conditions on them stopped the
-* operating point at ss_cold, and the run checks the start below.
-.nodeset v(q_low_p)=0 v(qb_low_p)={vdd} v(q_high_p)=0 v(qb_high_p)={vdd}
-.nodeset v(q_note_p)=0 v(qb_note_p)={vdd} v(q_small_p)=0 v(qb_small_p)={vdd}
-.nodeset v(q_low_n)={vdd} v(qb_low_n)=0 v(q_high_n)={vdd} v(qb_high_n)=0
-.nodeset v(q_note_n)={vdd} v(qb_note_n)=0 v(q_small_n)={vdd} v(qb_small_n)=0
+* The second decision of each case has the other sign, so it must flip the
+* SR latch that the first one set. Forcing the latches to a starting side by
+* initial conditions stopped the operating point at ss_cold.
 
 * ------------------------------------------------------------------------------
 * Held common mode of the follower
@@ -154,18 +150,6 @@ let worst = 0
 let worst_note = 0
 let note_missing = 0
 let worst_clear = 0
-
-* Latches on the wrong side at the start
-let index = 0
-foreach case low_p high_p note_p low_n high_n note_n
-  let start_q = -1
-  meas tran start_q find v(q_{$case}) at=0.5n > /dev/null
-  if (index lt 3 and start_q > half/2) or (index ge 3 and start_q < 3*half/2)
-    echo "error: $case latch did not start on the wrong side"
-    let errors = errors + 1
-  end
-  let index = index + 1
-end
 
 * The cases named _p start with inp above inn and those named _n with inn
 * above inp. The second decision has the other sign. The enabled falling

@@ -557,7 +557,12 @@ and must flip the latch that the first one set.
 The same bench tied the clk pin of each case's cdac to a node that nothing
 drove, so the cdac's control latches floated, and the 0.5 mV case left one
 bit latch wrong at tt and ss_hot. The cdac now takes the case's clk, as in
-a sub-SAR.
+a sub-SAR. The bench then decides 3 mV in 0.426, 0.804, 0.721 and 0.286 ns at
+tt, ss_cold, ss_hot and ff_hot (schematic), the extra clock load of the
+cdac on each case's buf_4 adding about 25 ps at ss_cold. At ss_cold the
+0.5 mV case decides 0.93 ns after the falling edge, too late for the bit
+latch, so the default pulse stores the n side and the bench withholds
+delay_ns there.
 
 19. Wrong decisions at ff_hot with the drawn follower
 =====================================================
