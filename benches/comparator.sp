@@ -20,8 +20,11 @@
 * Comparator clock and enable
 * ------------------------------------------------------------------------------
 
-* The clock source of the follower setup is high from 0 to 1 ns, as here.
-rclock   clock_source clock_drive 50
+* The cases' clock has the follower's waveform, high from 0 to 1 ns, and is
+* held high while the follower alone runs.
+.param case_clock = 0
+vcase    case_clock_source 0 pulse({vdd} {case_clock > 0 ? 0 : vdd} {tclk/2} 50p 50p {tclk/2-50p} {tclk})
+rclock   case_clock_source clock_drive 50
 vflip    flip 0 pwl(0 0 4.3n 0 4.31n 1 4.8n 1 4.81n 0)
 
 * The enable rises after the second rising edge, so the first low phase must
@@ -127,7 +130,11 @@ let high = held_cm + 0.02
 echo "vcm_high_v = $&high"
 set level = "$&high"
 alterparam vcm_high = $level
+alterparam case_clock = 1
 reset
+
+* The follower is switched off for the cases' run, which no longer needs it
+alter vfollower = 0
 
 * ------------------------------------------------------------------------------
 * Delay and decision check
@@ -137,7 +144,7 @@ save vdd ck_low_p dp_low_p dn_low_p q_low_p ck_low_n dp_low_n dn_low_n q_low_n
 save ck_high_p dp_high_p dn_high_p q_high_p ck_high_n dp_high_n dn_high_n q_high_n
 save ck_note_p dp_note_p dn_note_p q_note_p ck_note_n dp_note_n dn_note_n q_note_n
 save ck_small_p dp_small_p dn_small_p bit_small_p ck_small_n dp_small_n dn_small_n bit_small_n
-tran 2p 6.5n
+tran 5p 6.5n
 
 * Measures go to /dev/null so that only the figures below are printed. Each
 * one is preset to an impossible value, so a failed measure is caught.

@@ -487,6 +487,13 @@ of A reads 3.7 LSB low and A's amplitude is 2.8 % below B's (notes 14 and
 read high, which points at the late decisions or the cdac rather than the
 follower. Neither was analysed further.
 
+The dummies and their tracks also load the follower outputs. In the follower
+bench at ss_cold the differential output is still up to 25.9 mV from its
+settled value when the top-plate switch starts to open, against 18.4 mV
+before, and THD rose from -46.7 to -44.9 dBc against the -45 dBc row
+(``.ci/run`` on a clean clone, extracted). follower_thd is therefore listed as
+missed at ss_cold. No attempt to recover it was simulated.
+
 16. Comparator kickback in the channel at ss_cold
 =================================================
 
@@ -514,24 +521,29 @@ for. The control latches and the default decision bring the deck to about
 1,250 MOS devices.
 
 ``make crossed`` runs each block's shortest bench at the crossings of the
-specification's ranges (signoff/sweeps/crossed.toml). With the follower
-drawn with cross-coupled capacitors (note 15), the results were:
+specification's ranges (signoff/sweeps/crossed.toml): ff_low_hot (ff, 1.08 V,
+85 C), ss_high_cold (ss, 1.32 V, -20 C), and ss and ff with the passives of
+the other extreme (ss_cold_bcs, ff_hot_wcs). A first run, with the follower
+drawn with cross-coupled capacitors (note 15), stopped at the phases bench's
+operating point at ss_high_cold and ss_cold_bcs and at the comparator
+bench's early common-mode read. With the present follower and benches
+(``signoff sim signoff/sweeps/crossed.toml BENCH``, follower extracted):
 
+* The phases bench opened the top plates 0.494, 0.479, 0.809 and 0.340 ns
+  after the sampling edge at ff_low_hot, ss_high_cold, ss_cold_bcs and
+  ff_hot_wcs, against 0.9 ns.
 * The one-bit loop stored the right bit for residues of plus and minus 3 mV
-  and 30 mV at ff_low_hot (1.08 V, 85 C), ss_high_cold (1.32 V, -20 C),
-  ss_cold_bcs and ff_hot_wcs, with the next bit untouched and the top plates
-  settled in 1.59 to 1.73 ns.
-* The phases bench read 0.498 ns at ff_low_hot and 0.342 ns at ff_hot_wcs,
-  and its operating point failed at ss_high_cold and ss_cold_bcs, the same
-  failure as the follower benches at ss_cold with that follower.
-* The comparator bench read the follower's common mode before A's first
-  track and stopped at every crossed corner. The bench was mended, and the
-  comparator was not run again at the crossed corners.
-
-The crossed corners were not run again with the first drawn follower that is
-now in use. The time of a whole ``.ci/run`` on 8 cores was not measured for the
-present design: the clean-clone runs of this state were stopped before their
-end.
+  and 30 mV at all four crossings, with the next bit untouched and the loop
+  closed in 1.59 to 1.73 ns.
+* The sub-SAR bench counted no bit errors over its 192 cases at any
+  crossing. Ten of them took the default decision at ss_cold_bcs and none
+  elsewhere.
+* The comparator bench decided 3 mV in 0.436, 0.435, 0.799 and 0.288 ns at
+  ff_low_hot, ss_high_cold, ss_cold_bcs and ff_hot_wcs (schematic). At
+  ss_cold_bcs its 0.5 mV case decided 0.93 ns after the falling edge and
+  the default pulse stored the n side, as at ss_cold (note 18), so the bench
+  withheld delay_ns there. This case is listed with comparator_delay in
+  signoff/pending.
 
 18. Operating point of the benches around the drawn follower
 ============================================================
@@ -564,6 +576,15 @@ cdac on each case's buf_4 adding about 25 ps at ss_cold. At ss_cold the
 latch, so the default pulse stores the n side and the bench withholds
 delay_ns there.
 
+The comparator bench then ran past its 30 minutes at tt in ``.ci/run``,
+with other runs sharing the machine. Its eight cases and their clocked
+cdacs were simulated through the follower's 20 ns run, and the extracted
+follower through the cases' run. The cases' clock is now held high while
+the follower runs, the follower's supply is switched off for the cases'
+run, and that run's step limit is 5 ps instead of 2 ps. A run at one corner
+takes about 13 minutes with four sharing the machine instead of 26, and the
+delay at tt moved by under 1 ps.
+
 19. Wrong decisions at ff_hot with the drawn follower
 =====================================================
 
@@ -579,7 +600,11 @@ decided right. At the falling clk edge the kickback lifts the plates by
 about 80 mV in common mode and moves them by up to 6 mV differentially, and
 the decision follows about 0.25 ns later with 8 to 14 mV still on the
 plates in the wrong cases. The comparator bench at ff_hot, with its inputs
-driven through 10 kohm, decides 3 mV right at both ends of the range. The
-cause was not found. Comparator A's input was not saved inside the cell,
-and the comparator's response to a common-mode step during its evaluation
-is the next thing to measure.
+driven through 10 kohm, decides 3 mV right at both ends of the range.
+
+Both comparators evaluate on every falling edge, so B's kickback could
+reach A's plates through the follower's wiring, but A's wrong decisions do
+not follow B's: B decided the other side in 33 of the 53 wrong decisions
+under 30 mV and in 44 of the 59 right ones. The cause was not found. The
+comparator's internal nodes were not saved, and its response to a
+common-mode step during the evaluation is the next thing to measure.

@@ -23,16 +23,16 @@ biela-track is one channel of a time-interleaved SAR ADC on IHP SG13G2. It resol
 
 The tables below hold the specification's rows with the best figure found so far. Each figure names the run that made it and whether it comes from the schematic, the extracted layout or the model. Rows that are not met or not built stand in `signoff/pending`, with the cells and faults not built yet.
 
-The follower is drawn (`layout/follower.tcl`), and every channel bench simulates its extracted netlist. The comparator is drawn too, but its drawn latch is too slow at the slow corners, so the channel still simulates the comparator's schematic with its estimated wire loads, and the cdac stays a schematic with its wire loads. "Extracted" below therefore means the extracted follower with the schematic comparator and cdac. The channel figures come from `signoff run signoff/channel.toml` in `.ci/run` on a clean clone (2026-12-20). The block figures name their single-bench run (`signoff sim signoff/channel.toml BENCH --corner C`), made on the same cells.
+The follower is drawn (`layout/follower.tcl`), and every channel bench simulates its extracted netlist. The comparator is drawn too (`layout/comparator.tcl`), but the drawn comparator decides nothing within the low phase at ss_cold and ss_hot, so the channel still simulates the comparator's schematic with its estimated wire loads. The cdac stays a schematic with its wire loads. "Extracted" below therefore means the extracted follower with the schematic comparator and cdac. The channel figures come from `signoff run signoff/channel.toml` in `.ci/run` on a clean clone (2026-12-20), and the schematic figures from `signoff sim signoff/channel.toml BENCH --corner C --schematic`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
-| enob_typical | >= 5.5 bit at tt | 5.38 | | | | extracted follower; 7.36 bit with the follower's schematic (`signoff sim ... channel --corner tt --schematic`) | missed extracted, met on the schematic, pending |
-| enob_corners | >= 5.0 bit | 5.38 | 4.43 | 4.64 | 3.08 | extracted follower | missed at the slow and fast corners, pending |
-| enob_stretch | >= 5.8 bit at tt (stretch) | 5.38 | | | | extracted follower; 7.36 bit with the follower's schematic | missed extracted (stretch, gates nothing) |
-| channel_power | <= 2.5 mW at tt | 3.09 | | | | extracted follower: 2.11 mW analog plus 0.98 mW logic from OpenSTA on the synthesised netlist, without a clock tree; 2.75 mW with the follower's schematic | missed, pending |
-| follower_thd | <= -45 dBc | -66.5 | -46.7 | -53.9 | -63.1 | extracted, `signoff sim ... follower --corner C` | met |
-| comparator_delay | <= 0.9 ns | 0.421 | 0.778 | 0.719 | 0.283 | schematic with wire loads, each corner's own common-mode range, `signoff sim ... comparator --corner C` before the cdac's clk was tied to vdd in that bench; 1.014 ns at ss_cold with 0.45 V (note) | withheld in `.ci/run`: the bench's 0.5 mV bit check fails with the tied cdac, pending |
+| enob_typical | >= 5.5 bit at tt | 6.46 | | | | extracted follower; 7.36 bit with the follower's schematic | met |
+| enob_corners | >= 5.0 bit | 6.46 | 5.02 | 5.86 | 3.39 | extracted follower; 6.63 bit at ff_hot with the follower's schematic | missed at ff_hot, pending |
+| enob_stretch | >= 5.8 bit at tt (stretch) | 6.46 | | | | extracted follower | met |
+| channel_power | <= 2.5 mW at tt | 3.15 | | | | extracted follower: 2.17 mW analog plus 0.98 mW logic from OpenSTA on the synthesised netlist, without a clock tree; 2.75 mW with the follower's schematic | missed, pending |
+| follower_thd | <= -45 dBc | -58.8 | -44.9 | -50.2 | -59.1 | extracted, follower bench | missed at ss_cold, pending |
+| comparator_delay | <= 0.9 ns | 0.426 | 0.804 | 0.721 | 0.286 | schematic with wire loads, each corner's own common-mode range, comparator bench | withheld at ss_cold, where the bench's 0.5 mV case decides too late for its bit latch, pending |
 | comparator_offset | sigma <= 4.0 mV, 50 samples at tt | 3.16 | | | | schematic with wire loads | met on the schematic |
 | model_sndr | >= 34 dB | | | | | | not built, pending |
 | model_agreement | within 0.5 bit at tt | | | | | | not built, pending |
@@ -45,19 +45,21 @@ Rows of the project's own configuration, from the design reviews:
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
-| top_plate_open | <= 0.9 ns | 0.499 | 0.820 | 0.876 | 0.342 | extracted, `signoff sim ... phases --corner C` | met |
-| sink_headroom | >= 0.95 | 0.900 | 0.874 | 0.894 | 0.842 | extracted, `signoff sim ... follower --corner C` | missed, pending |
-| reference_error | <= 1.5 mV | 1.68 | 4.46 | 2.85 | 2.46 | extracted follower | missed, pending |
-| subsar_bit_errors | 0 | 0 | 0 | 0 | 0 | schematic, 192 cases at every corner, `signoff sim ... subsar --corner C` | met |
+| top_plate_open | <= 0.9 ns | 0.494 | 0.812 | 0.876 | 0.338 | extracted, phases bench | met |
+| sink_headroom | >= 0.95 | 0.898 | 0.871 | 0.896 | 0.845 | extracted, follower bench | missed, pending |
+| reference_error | <= 1.5 mV | 1.85 | 4.16 | 3.02 | 2.66 | extracted follower, channel bench | missed, pending |
+| subsar_bit_errors | 0 | 0 | 0 | 0 | 0 | schematic, 192 cases at every corner, subsar bench | met |
 
 The drawn cells have configurations of their own, `signoff/follower.toml` and `signoff/comparator.toml`, each with the four corners and one row on the block alone.
 
 | cell | DRC | LVS | row | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|---|
-| follower (21,830 um2) | clean | match | follower_open <= 0.9 ns | 0.499 | 0.821 | 0.877 | 0.342 | signed off (SIGNOFF PASS) |
-| comparator (2,585 um2) | clean | devices matched by netgen, refused while the schematic keeps its wire loads | block_delay <= 0.9 ns | 0.537 | none | none | 0.359 | open, pending |
+| follower (22,693 um2) | clean | match | follower_open <= 0.9 ns | 0.494 | 0.813 | 0.876 | 0.338 | signed off (SIGNOFF PASS) |
+| comparator (2,585 um2) | clean | devices matched by netgen, refused while the schematic keeps its wire loads | block_delay <= 0.9 ns, 3 mV of both signs | 0.537 | none | none | 0.359 | open, pending |
 
-The drawn follower costs ENOB and power in the channel. Its top-plate switches couple about 13 fF from each follower output into their own top plates, so the other sub-SAR's reset and track kick signal-dependent errors into the converting one (design notes, note 15), and it draws 614 uA at tt against 277 uA for its schematic. The channel's ENOB at tt is 7.36 bit with the follower's schematic (`signoff sim signoff/channel.toml channel --corner tt --schematic`). The one-bit loop held at the four crossed corners of `make crossed`, which was run with an earlier follower (design notes, note 17).
+Each top-plate switch of the follower has an always-off dummy of the same drawing beside it, fed from the other output, so the feedthrough of the follower outputs into the floating top plates cancels between the two sides (design notes, note 15). The dummies' load slows the follower's settling, and follower_thd at ss_cold fell from -46.7 to -44.9 dBc. At ff_hot both comparators decide residues of up to 27 mV on the wrong side in the channel with the drawn follower, which the comparator bench does not show, and the cause is open (design notes, note 19). The drawn follower draws about 614 uA at tt against 277 uA for its schematic. The crossed corners of `make crossed` are in the design notes, note 17.
+
+<p><img src="doc/images/follower.png" width="400" alt="follower layout"> <img src="doc/images/comparator.png" width="400" alt="comparator layout"></p>
 
 ## 2. Set-up
 
