@@ -518,7 +518,17 @@ cdac) took 10 min 26 s at tt and 10 min 36 s at ss_cold on one thread, with
 three to four other ngspice runs sharing the machine (``signoff sim
 signoff/channel.toml channel --corner C``), inside the 12 minutes asked
 for. The control latches and the default decision bring the deck to about
-1,250 MOS devices.
+1,250 MOS devices. With the dummy switches, in a ``.ci/run`` on a clean
+clone where eight runs of CI and two other runs shared the 8 cores, it took
+12 min 15 s at tt, 11 min 27 s at ss_cold, 10 min 39 s at ss_hot and
+12 min 37 s at ff_hot. That ``.ci/run`` took 59 min 47 s, and its comparator
+bench ran out of time at tt, which led to the shorter comparator bench of
+note 18.
+
+``make offset-yield`` has not been run. Its 300 mismatch samples take about
+2.5 minutes each on one thread, about 95 minutes on 8 cores, so the yield
+of the A-B offset difference under 8.2 mV is not known yet. The 50 samples
+of ``.ci/run`` give a sigma of 3.16 mV at tt (schematic with wire loads).
 
 ``make crossed`` runs each block's shortest bench at the crossings of the
 specification's ranges (signoff/sweeps/crossed.toml): ff_low_hot (ff, 1.08 V,

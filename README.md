@@ -32,7 +32,7 @@ The follower is drawn (`layout/follower.tcl`), and every channel bench simulates
 | enob_stretch | >= 5.8 bit at tt (stretch) | 6.46 | | | | extracted follower | met |
 | channel_power | <= 2.5 mW at tt | 3.15 | | | | extracted follower: 2.17 mW analog plus 0.98 mW logic from OpenSTA on the synthesised netlist, without a clock tree; 2.75 mW with the follower's schematic | missed, pending |
 | follower_thd | <= -45 dBc | -58.8 | -44.9 | -50.2 | -59.1 | extracted, follower bench | missed at ss_cold, pending |
-| comparator_delay | <= 0.9 ns | 0.426 | 0.804 | 0.721 | 0.286 | schematic with wire loads, each corner's own common-mode range, comparator bench | withheld at ss_cold, where the bench's 0.5 mV case decides too late for its bit latch, pending |
+| comparator_delay | <= 0.9 ns | 0.426 | 0.805 | 0.722 | 0.285 | schematic with wire loads, each corner's own common-mode range, comparator bench | withheld at ss_cold, where the bench's 0.5 mV case decides too late for its bit latch, pending |
 | comparator_offset | sigma <= 4.0 mV, 50 samples at tt | 3.16 | | | | schematic with wire loads | met on the schematic |
 | model_sndr | >= 34 dB | | | | | | not built, pending |
 | model_agreement | within 0.5 bit at tt | | | | | | not built, pending |
