@@ -525,7 +525,9 @@ clone where eight runs of CI and two other runs shared the 8 cores, it took
 bench ran out of time at tt, which led to the shorter comparator bench of
 note 18. With that bench, ``.ci/run`` on a clean clone with nothing else
 running took 49 min (2,939 s) on 8 cores, against the 30 minutes aimed at,
-and the channel runs took 10 min 18 s to 12 min 7 s (ff_hot the slowest).
+and the channel runs took 10 min 18 s to 12 min 7 s with eight runs
+sharing the machine. ff_hot, the slowest, is just over the 12 minutes
+asked for.
 
 ``make offset-yield`` has not been run. Its 300 mismatch samples take about
 2.5 minutes each on one thread, about 95 minutes on 8 cores, so the yield
