@@ -161,8 +161,11 @@ The findings are listed in the table below with their severity and fix.
      - The decision outputs come one gate after the detector that keeps dp and
        dn apart, and the widened enable inverter opens the tail at the clock
        edge. The schematic is held to 0.75 ns at every corner.
-     - comparator_delay on the extracted comparator at every corner, and the
-       comparator bench's 0.5 mV case, which checks the bit latch it sets.
+     - comparator_delay at every corner, and the comparator bench's 0.5 mV
+       case, which checks the bit latch it sets. Not covered extracted yet:
+       the channel still simulates the comparator's schematic, because the
+       drawn comparator decides nothing in time at ss_cold and ss_hot
+       (layout-comparator in signoff/pending).
    * - R9
      - Through the stock flow at 2.0 ns the logic missed setup by 0.229 ns on
        36 endpoints at the slow corner, because its clock tree, clock-to-output
