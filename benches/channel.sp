@@ -116,12 +116,14 @@ alogic_out [d_en_r d_en_s d_sel_a d_sel_b d_clr_a d_clr_b d_en_a d_en_b
 .control
 save v(xchannel.vref_a) v(xchannel.vref_b) v(vref) i(vsupply) i(vreference)
 
-* XSPICE lowers trtol to 1 for the whole circuit when A devices are present.
-* The logic's events already put breakpoints on every edge, so the default
-* of 7 is restored. The operating point is skipped (uic) because it fails
-* into gmin stepping for over a minute, and the logic's reset and the first
-* discarded conversions bring every latch to a known state.
-set xtrtol=7
+* XSPICE lowers trtol to 1 for the whole circuit when A devices are present,
+* which slows the run. At the default of 7 the comparators' regeneration at
+* ff_hot was integrated in steps coarse enough to flip decisions on residues
+* of up to 27 mV, so trtol is set to 3. The operating point is skipped (uic)
+* because it fails into gmin stepping for over a minute, and the logic's
+* reset and the first discarded conversions bring every latch to a known
+* state.
+set xtrtol=3
 tran 100p 290n 0 50p uic
 
 meas tran supply_current avg i(vsupply) from=37n to=285n

@@ -619,6 +619,31 @@ driven through 10 kohm, decides 3 mV right at both ends of the range.
 Both comparators evaluate on every falling edge, so B's kickback could
 reach A's plates through the follower's wiring, but A's wrong decisions do
 not follow B's: B decided the other side in 33 of the 53 wrong decisions
-under 30 mV and in 44 of the 59 right ones. The cause was not found. The
-comparator's internal nodes were not saved, and its response to a
-common-mode step during the evaluation is the next thing to measure.
+under 30 mV and in 44 of the 59 right ones.
+
+The cause was the channel bench's time-step control, not the circuit. To keep
+its run time the bench ran with reltol 1e-3 and trtol 7, and through the
+comparators' regeneration at ff_hot the simulator took steps of 30 to 50 ps.
+The saved ff_hot deck was run again with one setting tightened at a time
+(each run on one thread, wrong decisions counted from the saved decision
+outputs against the residue before the falling edge):
+
+=============================  ==========  ================  ================
+Setting                        ENOB (bit)  Wrong, A          Wrong, B
+=============================  ==========  ================  ================
+reltol 1e-3, trtol 7 (before)  3.39        30                26
+reltol 1e-4                    6.48        15                14
+step limit 10 ps               6.63        14                14
+trtol 1                        6.48        15                14
+trtol 3                        6.76        13                12
+=============================  ==========  ================  ================
+
+With any of the tightened settings every wrong decision left has a residue
+under 6.5 mV, about one LSB, which is the code-dependent kickback of note 16.
+The bench now sets trtol to 3, which ran in 11 minutes against 17 to 23 for
+the others. With it ``signoff sim signoff/channel.toml channel --corner C``
+(follower extracted, runs build/tr3_C) gives 6.67, 5.16, 5.62 and 6.76 bit at
+tt, ss_cold, ss_hot and ff_hot, against 6.46, 5.02, 5.86 and 3.39 before, in
+11 to 14 minutes with six to eight runs sharing the machine. The change at
+ss_hot is within the spread of one or two code errors in the 32-sample
+record.
