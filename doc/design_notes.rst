@@ -647,3 +647,30 @@ tt, ss_cold, ss_hot and ff_hot, against 6.46, 5.02, 5.86 and 3.39 before, in
 11 to 14 minutes with six to eight runs sharing the machine. The change at
 ss_hot is within the spread of one or two code errors in the 32-sample
 record.
+
+20. Channel power at tt
+=======================
+
+channel_power reads 3.13 mW at tt against the 2.5 mW row (2.14 mW analog
+and 0.98 mW of logic from OpenSTA without a clock tree). A copy of the tt
+channel deck with a sense source on each block's supply (run build/pw_tt,
+follower extracted, the other blocks on their schematics) splits the
+analog supply current of 1.78 mA as follows.
+
+=========================================  ============
+Block                                      Current (uA)
+=========================================  ============
+follower (extracted)                       629
+clock buffer (sg13g2_buf_16)               284
+comparator A, comparator B                 207, 208
+cdac A, cdac B                             198, 199
+boundary buffers and reference switches    61
+=========================================  ============
+
+The first cut drew 1.10 mW of analog power in all. The drawn follower's
+wider phase drivers, larger bootstrap capacitors and about 2 pF of wiring
+(note 14) take 0.4 mA more than its schematic, and the control latches, the
+default decision and the comparator's wider enable inverter load the clock
+net and its buffer. Every block clocks at 500 MHz, so the logic's budget of
+1.0 to 1.2 mW leaves about 1.3 mW for the analog part, against 2.14 mW.
+No attempt to reduce it has been simulated yet.
