@@ -75,13 +75,7 @@ xpointer   ptr6 pointer_source vdd 0 sg13g2_buf_1
 * The cdac loads dp and dn and takes the comparator's clk, as in a sub-SAR,
 * so its control latches and default pulse run as they do there.
 xdac vdd 0 vref top_p top_n dp dn clr ptr6 0 0 0 0 0 0
-+ bit6 bit5 bit4 bit3 bit2 bit1 bit0 clk cdac
-
-* Bit latches cleared
-.nodeset v(xdac.q_p0)=0 v(xdac.qb_p0)={vdd} v(xdac.q_p1)=0 v(xdac.qb_p1)={vdd} v(xdac.q_p2)=0 v(xdac.qb_p2)={vdd} v(xdac.q_p3)=0 v(xdac.qb_p3)={vdd}
-.nodeset v(xdac.q_p4)=0 v(xdac.qb_p4)={vdd} v(xdac.q_p5)=0 v(xdac.qb_p5)={vdd} v(xdac.q_p6)=0 v(xdac.qb_p6)={vdd}
-.nodeset v(xdac.q_n0)=0 v(xdac.qb_n0)={vdd} v(xdac.q_n1)=0 v(xdac.qb_n1)={vdd} v(xdac.q_n2)=0 v(xdac.qb_n2)={vdd} v(xdac.q_n3)=0 v(xdac.qb_n3)={vdd}
-.nodeset v(xdac.q_n4)=0 v(xdac.qb_n4)={vdd} v(xdac.q_n5)=0 v(xdac.qb_n5)={vdd} v(xdac.q_n6)=0 v(xdac.qb_n6)={vdd}
++ bit6 bit5 bit4 bit3 bit2 bit1 bit0 clk cdac_cleared
 
 .ends testcase
 
