@@ -104,8 +104,10 @@ loop: netlists
 	$(SIM) loop --corner ss_hot
 	$(SIM) loop --corner ss_cold
 
-# Control latch timing of the leaf cells at the corners that bound the SDC
+# Control latch timing of the leaf cells at the corners that bound the SDC,
+# and the cdac's default pulse at every corner
 interface: netlists
+	$(SIM) default_pulse --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS)
 	$(SIM) interface --corner ss_cold
 	$(SIM) interface --corner ff_hot
 	$(SIM) interface_follower --corner ss_cold
