@@ -569,8 +569,9 @@ there and the window-width fault could catch nothing. Starting from gmin
 stepping (noopiter) mended ss_cold but broke the comparator bench at ss_hot.
 The cause was the two cdacs that load the follower: with clr and ptr low,
 each of their 28 bit latches is bistable and had no starting state. The
-follower setup now sets them cleared by nodesets, and the operating point
-converges at every corner (phases bench 0.820 ns at ss_cold, follower bench
+benches now instantiate them through a wrapper (cdac_cleared) whose
+nodesets start every latch cleared, and the operating point converges at
+every corner (phases bench 0.820 ns at ss_cold, follower bench
 THD -46.7 dBc at ss_cold, extracted follower).
 
 The comparator bench forced its SR latches to the wrong side with initial
@@ -674,3 +675,44 @@ default decision and the comparator's wider enable inverter load the clock
 net and its buffer. Every block clocks at 500 MHz, so the logic's budget of
 1.0 to 1.2 mW leaves about 1.3 mW for the analog part, against 2.14 mW.
 No attempt to reduce it has been simulated yet.
+
+21. Default pulse width
+=======================
+
+The cdac's default pulse lasts 0.116, 0.183, 0.184 and 0.083 ns at tt,
+ss_cold, ss_hot and ff_hot against the 0.1 ns of the plan (``signoff sim
+signoff/channel.toml default_pulse --corner C``, schematic), and the pointer
+still moves after it at every corner, with margins of 0.125, 0.226, 0.217 and
+0.080 ns. At ss_cold the PMOS threshold is near 0.45 V, so the bit latch's
+feedback inverter conducts only once qb is below about 0.5 V. A 0.1 ns pulse
+is about two loaded inverter delays of the cdac's clock chain there (43 to
+63 ps each), and within it the pulse must first empty the lock node,
+precharged near 0.65 V, and then pull qb past that point. After the pulse,
+the bit's own vref switches and the fall of its bottom plate pull qb back up
+through their overlap capacitance.
+
+The attempts were made on a cdac-only deck at ss_cold, with dp and dn held
+low and the pulse's delayed edge moved by bisection, so that each gives the
+shortest pulse that still sets the n side.
+
+======================================================  ========================
+Attempt                                                 Shortest pulse that sets
+======================================================  ========================
+present cell                                            0.13 ns (bit 6)
+bit 6 stack at 10, 15 and 20 um, 2 to 3 times driver    0.10, 0.08, 0.08 ns (bit 6
+                                                        only)
+stronger feedback PMOS, weaker keeper                   0.12 to 0.13 ns
+vref switches driven from a new inverter of q           0.066 ns for bit 6, 0.093
+                                                        ns for bits 6 to 1, 0.084
+                                                        ns with it on every bit
+default device with a lock of its own                   0.094 ns
+pulse from a shorter inverter chain                     0.19 to 0.20 ns, or a
+                                                        triangular 0.12 ns pulse
+                                                        that did not set bits 4,
+                                                        3 and 1
+======================================================  ========================
+
+No sizing or structure set bits 6 to 1 with margin under 0.1 ns, so the cell
+is unchanged and review-R11-pulse stays listed. The default_pulse bench was
+split off the interface bench and runs in 13 to 23 s a corner, so a row can
+follow the fix.

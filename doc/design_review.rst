@@ -211,8 +211,9 @@ The findings are listed in the table below with their severity and fix.
        edge of the same sense. The pointer latches take a delayed clk, so the
        pointer moves after the decision outputs fall and the default pulse
        ends.
-     - The interface bench at ff_hot (pointer margin) and at ss_cold and
-       ff_hot (setup and hold). The channel bench at every corner.
+     - The default_pulse bench at every corner (pointer margin) and the
+       interface bench at ss_cold and ff_hot (setup and hold). The channel
+       bench at every corner.
    * - R13
      - Twenty-two kit latch cells and a default circuit on every bit would take
        the whole-channel deck to about 1,450 devices and CI past 30 minutes.

@@ -75,7 +75,7 @@ The runs below are too long for CI or feed other documents, so they are make tar
 | command | what it does |
 |---|---|
 | `make loop` | one-bit loop at ss_hot and ss_cold |
-| `make interface` | setup and hold of the control latches at ss_cold and ff_hot, and the pointer margin |
+| `make interface` | setup and hold of the control latches at ss_cold and ff_hot, and the cdac's default pulse and pointer margin at every corner |
 | `make offset-yield` | 300 offset samples, and the share of A-B pairs within 8.2 mV |
 | `make crossed` | each block's shortest bench at the crossings of the supply, temperature, process and passive corners |
 | `make pictures` | the layout pictures in `doc/images/` |
