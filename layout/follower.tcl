@@ -45,7 +45,7 @@ set devices {
     MSOFF_P    nmos      1  0.13    1 1  -143.18 -      {sink_p sink_off vss vss}
     MSON_P     nmos      4  0.13    1 1  -140.63 -      {bias sink_on sink_p vss}
     MSINK_P    nmos      5   0.5    4 1  -136.58 -      {out_p sink_p vss vss}
-    MFOL_P     nmos      5   0.3    6 1  -130.74 -      {vdd hold_p out_p vss}
+    MFOL_P     nmos    6.5   0.3    6 1  -130.74 -      {vdd hold_p out_p vss}
     MRSTHC_P   nmos      4  0.13    1 1  -126.40 -      {rsth_p clk vss vss}
     MRSTH_P    nmos      4  0.13    1 1  -123.85 -      {hold_p phi_r rsth_p vss}
     MBCLK_P    nmos      4  0.13    1 1  -121.30 -      {boost_mid_p clk vss vss}
@@ -132,7 +132,7 @@ set devices {
     MBCLK_N    nmos      4  0.13    1 1   121.30 mirror {boost_mid_n clk vss vss}
     MRSTH_N    nmos      4  0.13    1 1   123.85 mirror {hold_n phi_r rsth_n vss}
     MRSTHC_N   nmos      4  0.13    1 1   126.40 mirror {rsth_n clk vss vss}
-    MFOL_N     nmos      5   0.3    6 1   130.74 mirror {vdd hold_n out_n vss}
+    MFOL_N     nmos    6.5   0.3    6 1   130.74 mirror {vdd hold_n out_n vss}
     MSINK_N    nmos      5   0.5    4 1   136.58 mirror {out_n sink_n vss vss}
     MSON_N     nmos      4  0.13    1 1   140.63 mirror {bias sink_on sink_n vss}
     MSOFF_N    nmos      1  0.13    1 1   143.18 mirror {sink_n sink_off vss vss}
