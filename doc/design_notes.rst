@@ -391,8 +391,9 @@ unless it says extracted.
   the window path closes the top-plate switch about 0.57 ns after clk rises
   and the bootstrapped gate needs another 0.3 ns, so the top plates stay
   near 0.23 V (extracted). The sinks, on in track, still pull the outputs
-  to the new sample. A phi_r_b branch in the gate NOR slowed the opening
-  to 1.10 ns at ss_hot and was reverted. The fix is in note 22.
+  to the new sample. Not fixed. A phi_r_b branch in the gate NOR slowed the
+  opening to 1.10 ns at ss_hot and was reverted. Driving the top-plate
+  bootstraps from phi_r_b directly is the next attempt.
 * The drawn follower draws 614 uA at tt in the channel (277 uA for the
   schematic with its latches, 232 uA in the first cut), from the wider
   drivers and bootstrap capacitors and about 2 pF of wiring. With it,
@@ -491,8 +492,7 @@ bench at ss_cold the differential output is still up to 25.9 mV from its
 settled value when the top-plate switch starts to open, against 18.4 mV
 before, and THD rose from -46.7 to -44.9 dBc against the -45 dBc row
 (``.ci/run`` on a clean clone, extracted). follower_thd is therefore listed as
-missed at ss_cold. Most of that loss came from the top plates that were not
-grounded in reset, and note 22 recovers it.
+missed at ss_cold. No attempt to recover it was simulated.
 
 16. Comparator kickback in the channel at ss_cold
 =================================================
@@ -716,59 +716,3 @@ No sizing or structure set bits 6 to 1 with margin under 0.1 ns, so the cell
 is unchanged and review-R11-pulse stays listed. The default_pulse bench was
 split off the interface bench and runs in 13 to 23 s a corner, so a row can
 follow the fix.
-
-22. Top plates grounded in reset
-================================
-
-At ss_cold the window path closed the top-plate switch about 1 ns after clk
-rose, so the plates of the sub-SAR in reset stayed near 0.23 V and each
-sample started from the previous sample of that sub-SAR (231 mV at ss_cold
-and 300 mV at ss_hot 1 ns after the reset edge, extracted). Three attempts
-were tried as netlist edits on the extracted follower.
-
-* A clk-gated reset stack on each plate, with the switch timing unchanged:
-  the switch still closed 0.9 to 1.0 ns after the edge, and its turn-on kick
-  left 3.5 to 4.7 mV at 0.9 ns.
-* The switch closed early on its own (0.47 to 0.56 ns after the edge): the
-  plates discharged through the switch and the output reset with a time
-  constant of about 0.14 ns and kept 15 to 33 mV at 0.9 ns.
-* Early closing and a reset device on each plate: 0.3 to 0.7 mV.
-
-The third is drawn. Each plate has its own 10 um reset device, split in
-halves on both sides of its switch pair so that the dummies' cancellation
-holds (residual -0.0019 fF on A and +0.0001 fF on B). A NAND3 of clk, the
-latched en_r and the latched select drives one line per sub-SAR (top_reset_a,
-top_reset_b) that rises about 0.2 ns after clk. The line turns the reset
-devices on, pulls the top-plate bootstrap's boot_x low and releases its
-cascode, so the switch closes about 0.7 ns after the edge and its kick has
-decayed before clk falls. A first drawing drove a long active-low line from
-the NAND3 directly, which fell 0.19 ns late and read 1.06 mV at ss_cold.
-
-The phases bench reads the worst plate of the sub-SAR in reset 0.9 ns after
-the rising edge, at the end of the reset phase (row top_plate_reset, at most
-1 mV). At 1.0 ns clk is half-way through its fall, and its 21 fF of coupling
-into out_n and the turn-off of the clk-gated output reset move the plates
-by 8 to 12 mV through the closed switch whatever the reset does, so that
-value is printed beside it as reset_falling_mv and not judged.
-
-With the plates grounded, THD at ss_cold read -57.9 dBc, but sink_share fell
-to 0.867 because each output now rises from ground. Followers widened from
-30 to 39 um lower the gate-source drop and bring sink_share to 0.874, with
-THD at -51.0 dBc. The follower bench then reads -59.1, -51.0, -50.2 and
--59.5 dBc of THD and 0.907, 0.874, 0.898 and 0.850 of sink share at tt,
-ss_cold, ss_hot and ff_hot, and the phases bench opens the top plates 0.509,
-0.832, 0.883 and 0.349 ns after the sampling edge with the plates at 0.24,
-0.38, 0.24 and 0.18 mV at the end of reset (``signoff sim
-signoff/channel.toml BENCH --corner C``, extracted). The follower grew from
-22,693 to 29,134 um2, and its current in a phases deck at tt rose from 635 to
-733 uA, mostly from charging the two reset lines and the fully reset plates.
-Magic's rule NW.b asks for single-finger PMOS at a pitch of 2.43 um, not
-2.55 um.
-
-Because each sample now starts from ground, the held value depends more on
-settling, and B's held samples come out larger than A's: by 2.7 % at ss_cold
-and 2.1 % at ss_hot in the follower bench (0.2 % before), and by 4.2 % at
-ss_cold in the channel (47.4 against 49.4 LSB), where the spur at fs/2 - fin
-then sets SFDR at 33.7 dB. B's plates carry 35.5 fF of wiring against 30.2 fF
-on A, and B's opening line 72.8 fF against 58.6 fF. This was not analysed
-further.
