@@ -5,7 +5,7 @@
 
 .param sink_w   = 20u
 .param sink_l   = 0.5u
-.param fol_w    = 39u
+.param fol_w    = 30u
 .param fol_l    = 0.3u
 
 .include follower_setup.sp

@@ -21,14 +21,11 @@
 .control
 save v(clk) v(x1.gate_a) v(x1.gate_b)
 + v(x1.boost_a_p) v(x1.boost_a_n) v(x1.boost_b_p) v(x1.boost_b_n)
-+ v(topa_p) v(topa_n) v(topb_p) v(topb_n)
 tran 100p 46n 0 20p
 
 * Samples fall on the clock edges at 2 ns + 8 ns k, A on even k; samples 2
 * to 5 are timed.
 let open_worst = 0
-let reset_worst = 0
-let falling_worst = 0
 let failures = 0
 let sample = 2
 while sample < 6
@@ -50,49 +47,6 @@ while sample < 6
   if edge < 0 | closing < edge | opened_p < closing | opened_n < closing
     let failures = failures + 1
   end
-
-  * Reset of the same sub-SAR, one period earlier. The plates are judged 0.9 ns
-  * after its clk edge, just before clk falls. At 1.0 ns, also printed, clk is
-  * half-way down, and its 21 fF into out_n and the turn-off of the clk-gated
-  * reset devices move the plates by several millivolts through the closed
-  * switch.
-  let search = search - 2n
-  let start = -1
-  let plate_p = 10
-  let plate_n = 10
-  let falling_p = 10
-  let falling_n = 10
-  meas tran start when v(clk)=$&half rise=1 td=$&search
-  let read = start + 0.9n
-  let fall = start + 1n
-  if sample % 2 = 0
-    meas tran plate_p find v(topa_p) at=$&read
-    meas tran plate_n find v(topa_n) at=$&read
-    meas tran falling_p find v(topa_p) at=$&fall
-    meas tran falling_n find v(topa_n) at=$&fall
-  else
-    meas tran plate_p find v(topb_p) at=$&read
-    meas tran plate_n find v(topb_n) at=$&read
-    meas tran falling_p find v(topb_p) at=$&fall
-    meas tran falling_n find v(topb_n) at=$&fall
-  end
-  if start < 0 | start > edge - 1.5n
-    let failures = failures + 1
-  end
-  let plate = abs(plate_p)
-  if abs(plate_n) > plate
-    let plate = abs(plate_n)
-  end
-  if plate > reset_worst
-    let reset_worst = plate
-  end
-  let plate = abs(falling_p)
-  if abs(falling_n) > plate
-    let plate = abs(falling_n)
-  end
-  if plate > falling_worst
-    let falling_worst = plate
-  end
   let opened = opened_p
   if opened_n > opened_p
     let opened = opened_n
@@ -105,14 +59,10 @@ while sample < 6
 end
 
 if failures > 0
-  echo "error: $&failures samples without a clock edge, a reset edge or a top-plate opening"
+  echo "error: $&failures samples without a clock edge or a top-plate opening"
 else
   let top_open_ns = open_worst * 1e9
-  let reset_mv = reset_worst * 1000
-  let reset_falling_mv = falling_worst * 1000
   print top_open_ns
-  print reset_mv
-  print reset_falling_mv
 end
 .endc
 

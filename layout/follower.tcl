@@ -15,37 +15,26 @@ set ports {vdd vss vinp vinn clk en_r en_s sel_a sel_b topa_p topa_n topb_p topb
 #
 # Each top-plate switch couples its own follower output into its top plate
 # through its interleaved strips and stubs. An always-off copy beside it,
-# drawn from the other output, makes that feedthrough common mode. The
-# top-plate reset devices are split in halves on both sides of the pair, so
-# that they couple both outputs into the plate alike. A's outer half is
-# flipped, which brings the residual (own output minus other output) under
-# 0.005 fF on topa as on topb.
+# drawn from the other output, makes that feedthrough common mode.
 set devices {
-    # top-plate reset drivers
-    MPCAS_A_P  pmos      4  0.13    1 1  -196.80 -      {cascode_a_p top_reset_a vdd vdd}
-    MNCAS_A_P  nmos      2  0.13    1 1  -194.05 -      {cascode_a_p top_reset_a vss vss}
-    MBXRST_A_P nmos      4  0.13    1 1  -191.50 -      {boot_x_a_p top_reset_a vss vss}
-    MBOFF_A_P  nmos      4  0.13    2 1  -188.69 -      {boost_mid_a_p open_a vss vss}
-    MBOFFC_A_P nmos      4  0.13    2 1  -185.63 -      {boost_a_p cascode_a_p boost_mid_a_p vss}
-    MBGND_A_P  nmos      1  0.13    1 1  -182.82 -      {boot_bot_a_p open_a_late vss vss}
-    MBXG_A_P   nmos    0.5  0.13    1 1  -180.27 -      {boot_x_a_p boost_a_p boot_bot_a_p vss}
-    MBXDN_A_P  nmos      2  0.13    1 1  -177.72 -      {boot_x_a_p gate_a boot_bot_a_p vss}
-    MBXUP_A_P  pmos    0.5  0.13    1 1  -174.97 -      {boot_x_a_p gate_a vdd vdd}
-    MBPASS_A_P pmos      4  0.13    1 1  -171.72 -      {boost_a_p boot_x_a_p boot_top_a_p boot_top_a_p}
-    MBCHG_A_P  pmos      1  0.13    1 1  -169.29 -      {boot_top_a_p boost_a_p vdd boot_top_a_p}
-    MBIN_A_P   nmos      3  0.13    1 1  -166.54 -      {out_p boost_a_p boot_bot_a_p vss}
-    # top-plate reset, split about the switch pair
-    MRSTT_A_P  nmos    2.5  0.13    2 1  -163.73 mirror {vss top_reset_a topa_p vss}
+    MBOFF_A_P  nmos      4  0.13    2 1  -182.16 -      {boost_mid_a_p open_a vss vss}
+    MBOFFC_A_P nmos      4  0.13    2 1  -179.10 -      {boost_a_p vdd boost_mid_a_p vss}
+    MBGND_A_P  nmos      1  0.13    1 1  -176.29 -      {boot_bot_a_p open_a_late vss vss}
+    MBXG_A_P   nmos    0.5  0.13    1 1  -173.74 -      {boot_x_a_p boost_a_p boot_bot_a_p vss}
+    MBXDN_A_P  nmos      2  0.13    1 1  -171.19 -      {boot_x_a_p gate_a boot_bot_a_p vss}
+    MBXUP_A_P  pmos    0.5  0.13    1 1  -168.44 -      {boot_x_a_p gate_a vdd vdd}
+    MBPASS_A_P pmos      4  0.13    1 1  -165.19 -      {boost_a_p boot_x_a_p boot_top_a_p boot_top_a_p}
+    MBCHG_A_P  pmos      1  0.13    1 1  -162.76 -      {boot_top_a_p boost_a_p vdd boot_top_a_p}
+    MBIN_A_P   nmos      3  0.13    1 1  -160.01 -      {out_p boost_a_p boot_bot_a_p vss}
     # feedthrough dummy
-    MDUM_A_P   nmos      4  0.13    4 1  -159.76 -      {out_n vss topa_p vss}
-    MSW_A_P    nmos      4  0.13    4 1  -155.68 -      {out_p boost_a_p topa_p vss}
-    MRSTT2_A_P nmos    2.5  0.13    2 1  -152.11 -      {vss top_reset_a topa_p vss}
+    MDUM_A_P   nmos      4  0.13    4 1  -156.70 -      {out_n vss topa_p vss}
+    MSW_A_P    nmos      4  0.13    4 1  -152.62 -      {out_p boost_a_p topa_p vss}
     MRSTOC_P   nmos      5  0.13    2 1  -149.05 -      {rsto_p clk vss vss}
     MRSTO_P    nmos      5  0.13    2 1  -145.99 -      {out_p phi_r rsto_p vss}
     MSOFF_P    nmos      1  0.13    1 1  -143.18 -      {sink_p sink_off vss vss}
     MSON_P     nmos      4  0.13    1 1  -140.63 -      {bias sink_on sink_p vss}
     MSINK_P    nmos      5   0.5    4 1  -136.58 -      {out_p sink_p vss vss}
-    MFOL_P     nmos    6.5   0.3    6 1  -130.74 -      {vdd hold_p out_p vss}
+    MFOL_P     nmos      5   0.3    6 1  -130.74 -      {vdd hold_p out_p vss}
     MRSTHC_P   nmos      4  0.13    1 1  -126.40 -      {rsth_p clk vss vss}
     MRSTH_P    nmos      4  0.13    1 1  -123.85 -      {hold_p phi_r rsth_p vss}
     MBCLK_P    nmos      4  0.13    1 1  -121.30 -      {boost_mid_p clk vss vss}
@@ -132,64 +121,38 @@ set devices {
     MBCLK_N    nmos      4  0.13    1 1   121.30 mirror {boost_mid_n clk vss vss}
     MRSTH_N    nmos      4  0.13    1 1   123.85 mirror {hold_n phi_r rsth_n vss}
     MRSTHC_N   nmos      4  0.13    1 1   126.40 mirror {rsth_n clk vss vss}
-    MFOL_N     nmos    6.5   0.3    6 1   130.74 mirror {vdd hold_n out_n vss}
+    MFOL_N     nmos      5   0.3    6 1   130.74 mirror {vdd hold_n out_n vss}
     MSINK_N    nmos      5   0.5    4 1   136.58 mirror {out_n sink_n vss vss}
     MSON_N     nmos      4  0.13    1 1   140.63 mirror {bias sink_on sink_n vss}
     MSOFF_N    nmos      1  0.13    1 1   143.18 mirror {sink_n sink_off vss vss}
     MRSTO_N    nmos      5  0.13    2 1   145.99 mirror {out_n phi_r rsto_n vss}
     MRSTOC_N   nmos      5  0.13    2 1   149.05 mirror {rsto_n clk vss vss}
-    # top-plate reset, split about the switch pair
-    MRSTT2_A_N nmos    2.5  0.13    2 1   152.11 mirror {vss top_reset_a topa_n vss}
-    MSW_A_N    nmos      4  0.13    4 1   155.68 mirror {out_n boost_a_n topa_n vss}
+    MSW_A_N    nmos      4  0.13    4 1   152.62 mirror {out_n boost_a_n topa_n vss}
     # feedthrough dummy
-    MDUM_A_N   nmos      4  0.13    4 1   159.76 mirror {out_p vss topa_n vss}
-    # top-plate reset, outer half
-    MRSTT_A_N  nmos    2.5  0.13    2 1   163.73 -      {vss top_reset_a topa_n vss}
-    MBIN_A_N   nmos      3  0.13    1 1   166.54 mirror {out_n boost_a_n boot_bot_a_n vss}
-    MBCHG_A_N  pmos      1  0.13    1 1   169.29 mirror {boot_top_a_n boost_a_n vdd boot_top_a_n}
-    MBPASS_A_N pmos      4  0.13    1 1   171.72 mirror {boost_a_n boot_x_a_n boot_top_a_n boot_top_a_n}
-    MBXUP_A_N  pmos    0.5  0.13    1 1   174.97 mirror {boot_x_a_n gate_a vdd vdd}
-    MBXDN_A_N  nmos      2  0.13    1 1   177.72 mirror {boot_x_a_n gate_a boot_bot_a_n vss}
-    MBXG_A_N   nmos    0.5  0.13    1 1   180.27 mirror {boot_x_a_n boost_a_n boot_bot_a_n vss}
-    MBGND_A_N  nmos      1  0.13    1 1   182.82 mirror {boot_bot_a_n open_a_late vss vss}
-    MBOFFC_A_N nmos      4  0.13    2 1   185.63 mirror {boost_a_n cascode_a_n boost_mid_a_n vss}
-    MBOFF_A_N  nmos      4  0.13    2 1   188.69 mirror {boost_mid_a_n open_a vss vss}
-    # top-plate reset drivers
-    MBXRST_A_N nmos      4  0.13    1 1   191.50 mirror {boot_x_a_n top_reset_a vss vss}
-    MNCAS_A_N  nmos      2  0.13    1 1   194.05 mirror {cascode_a_n top_reset_a vss vss}
-    MPCAS_A_N  pmos      4  0.13    1 1   196.80 mirror {cascode_a_n top_reset_a vdd vdd}
-    # top-plate reset gate of A
-    MPTRAD     pmos      5  0.13    4 2  -194.28 -      {top_reset_a top_reset_a_b vdd vdd}
-    MNTRAD     nmos      4  0.13    2 2  -198.37 -      {top_reset_a top_reset_a_b vss vss}
-    MPTRAS     pmos      2  0.13    1 2  -201.38 -      {select_a sel_a_n vdd vdd}
-    MNTRAS     nmos      1  0.13    1 2  -204.12 -      {select_a sel_a_n vss vss}
-    MNTRA3     nmos      3  0.13    2 2  -206.94 -      {tra_2 select_a vss vss}
-    MNTRA2     nmos      3  0.13    2 2  -210.00 -      {tra_1 en_r_l tra_2 vss}
-    MNTRA1     nmos      3  0.13    2 2  -213.06 -      {top_reset_a_b clk tra_1 vss}
-    MPTRA1     pmos      2  0.13    1 2  -216.06 -      {top_reset_a_b clk vdd vdd}
-    MPTRA2     pmos      2  0.13    1 2  -218.50 -      {top_reset_a_b en_r_l vdd vdd}
-    MPTRA3     pmos      2  0.13    1 2  -220.93 -      {top_reset_a_b select_a vdd vdd}
-    CBOOT_A_P  cmim  14.00     -    - 2  -180.75 -      {boot_top_a_p boot_bot_a_p}
-    CBOOT_B_P  cmim  14.00     -    - 2  -161.85 -      {boot_top_b_p boot_bot_b_p}
-    # top-plate reset drivers
-    MPCAS_B_P  pmos      4  0.13    1 2  -150.82 -      {cascode_b_p top_reset_b vdd vdd}
-    MNCAS_B_P  nmos      2  0.13    1 2  -148.07 -      {cascode_b_p top_reset_b vss vss}
-    MBXRST_B_P nmos      4  0.13    1 2  -145.52 -      {boot_x_b_p top_reset_b vss vss}
-    MBOFF_B_P  nmos      4  0.13    2 2  -142.71 -      {boost_mid_b_p open_b vss vss}
-    MBOFFC_B_P nmos      4  0.13    2 2  -139.65 -      {boost_b_p cascode_b_p boost_mid_b_p vss}
-    MBGND_B_P  nmos      1  0.13    1 2  -136.85 -      {boot_bot_b_p open_b_late vss vss}
-    MBXG_B_P   nmos    0.5  0.13    1 2  -134.30 -      {boot_x_b_p boost_b_p boot_bot_b_p vss}
-    MBXDN_B_P  nmos      2  0.13    1 2  -131.75 -      {boot_x_b_p gate_b boot_bot_b_p vss}
-    MBXUP_B_P  pmos    0.5  0.13    1 2  -129.00 -      {boot_x_b_p gate_b vdd vdd}
-    MBPASS_B_P pmos      4  0.13    1 2  -125.75 -      {boost_b_p boot_x_b_p boot_top_b_p boot_top_b_p}
-    MBCHG_B_P  pmos      1  0.13    1 2  -123.32 -      {boot_top_b_p boost_b_p vdd boot_top_b_p}
-    MBIN_B_P   nmos      3  0.13    1 2  -120.57 -      {out_p boost_b_p boot_bot_b_p vss}
-    # top-plate reset, split about the switch pair
-    MRSTT_B_P  nmos    2.5  0.13    2 2  -117.75 -      {vss top_reset_b topb_p vss}
+    MDUM_A_N   nmos      4  0.13    4 1   156.70 mirror {out_p vss topa_n vss}
+    MBIN_A_N   nmos      3  0.13    1 1   160.01 mirror {out_n boost_a_n boot_bot_a_n vss}
+    MBCHG_A_N  pmos      1  0.13    1 1   162.76 mirror {boot_top_a_n boost_a_n vdd boot_top_a_n}
+    MBPASS_A_N pmos      4  0.13    1 1   165.19 mirror {boost_a_n boot_x_a_n boot_top_a_n boot_top_a_n}
+    MBXUP_A_N  pmos    0.5  0.13    1 1   168.44 mirror {boot_x_a_n gate_a vdd vdd}
+    MBXDN_A_N  nmos      2  0.13    1 1   171.19 mirror {boot_x_a_n gate_a boot_bot_a_n vss}
+    MBXG_A_N   nmos    0.5  0.13    1 1   173.74 mirror {boot_x_a_n boost_a_n boot_bot_a_n vss}
+    MBGND_A_N  nmos      1  0.13    1 1   176.29 mirror {boot_bot_a_n open_a_late vss vss}
+    MBOFFC_A_N nmos      4  0.13    2 1   179.10 mirror {boost_a_n vdd boost_mid_a_n vss}
+    MBOFF_A_N  nmos      4  0.13    2 1   182.16 mirror {boost_mid_a_n open_a vss vss}
+    CBOOT_A_P  cmim  14.00     -    - 2  -166.76 -      {boot_top_a_p boot_bot_a_p}
+    CBOOT_B_P  cmim  14.00     -    - 2  -147.86 -      {boot_top_b_p boot_bot_b_p}
+    MBOFF_B_P  nmos      4  0.13    2 2  -136.58 -      {boost_mid_b_p open_b vss vss}
+    MBOFFC_B_P nmos      4  0.13    2 2  -133.52 -      {boost_b_p vdd boost_mid_b_p vss}
+    MBGND_B_P  nmos      1  0.13    1 2  -130.72 -      {boot_bot_b_p open_b_late vss vss}
+    MBXG_B_P   nmos    0.5  0.13    1 2  -128.17 -      {boot_x_b_p boost_b_p boot_bot_b_p vss}
+    MBXDN_B_P  nmos      2  0.13    1 2  -125.62 -      {boot_x_b_p gate_b boot_bot_b_p vss}
+    MBXUP_B_P  pmos    0.5  0.13    1 2  -122.87 -      {boot_x_b_p gate_b vdd vdd}
+    MBPASS_B_P pmos      4  0.13    1 2  -119.62 -      {boost_b_p boot_x_b_p boot_top_b_p boot_top_b_p}
+    MBCHG_B_P  pmos      1  0.13    1 2  -117.19 -      {boot_top_b_p boost_b_p vdd boot_top_b_p}
+    MBIN_B_P   nmos      3  0.13    1 2  -114.44 -      {out_p boost_b_p boot_bot_b_p vss}
     # feedthrough dummy
-    MDUM_B_P   nmos      4  0.13    4 2  -114.18 -      {out_n vss topb_p vss}
-    MSW_B_P    nmos      4  0.13    4 2  -110.10 -      {out_p boost_b_p topb_p vss}
-    MRSTT2_B_P nmos    2.5  0.13    2 2  -106.53 -      {vss top_reset_b topb_p vss}
+    MDUM_B_P   nmos      4  0.13    4 2  -111.12 -      {out_n vss topb_p vss}
+    MSW_B_P    nmos      4  0.13    4 2  -107.04 -      {out_p boost_b_p topb_p vss}
     CHOLD_P    cmim   8.00     -    - 2   -98.25 -      {hold_p vss}
     CBOOT_P    cmim  16.00     -    - 2   -81.35 -      {boot_top_p boot_bot_p}
     MPLATE1    pmos      1  0.13    1 2   -69.03 -      {late_1 window_n vdd vdd}
@@ -237,39 +200,20 @@ set devices {
     MNLSELBF   nmos    0.5  0.13    1 2    69.02 -      {sel_b_x clk sel_b_fb vss}
     CBOOT_N    cmim  16.00     -    - 2    81.35 mirror {boot_top_n boot_bot_n}
     CHOLD_N    cmim   8.00     -    - 2    98.25 mirror {hold_n vss}
-    # top-plate reset, split about the switch pair
-    MRSTT2_B_N nmos    2.5  0.13    2 2   106.53 mirror {vss top_reset_b topb_n vss}
-    MSW_B_N    nmos      4  0.13    4 2   110.10 mirror {out_n boost_b_n topb_n vss}
+    MSW_B_N    nmos      4  0.13    4 2   107.04 mirror {out_n boost_b_n topb_n vss}
     # feedthrough dummy
-    MDUM_B_N   nmos      4  0.13    4 2   114.18 mirror {out_p vss topb_n vss}
-    # top-plate reset, outer half
-    MRSTT_B_N  nmos    2.5  0.13    2 2   117.75 mirror {vss top_reset_b topb_n vss}
-    MBIN_B_N   nmos      3  0.13    1 2   120.57 mirror {out_n boost_b_n boot_bot_b_n vss}
-    MBCHG_B_N  pmos      1  0.13    1 2   123.32 mirror {boot_top_b_n boost_b_n vdd boot_top_b_n}
-    MBPASS_B_N pmos      4  0.13    1 2   125.75 mirror {boost_b_n boot_x_b_n boot_top_b_n boot_top_b_n}
-    MBXUP_B_N  pmos    0.5  0.13    1 2   129.00 mirror {boot_x_b_n gate_b vdd vdd}
-    MBXDN_B_N  nmos      2  0.13    1 2   131.75 mirror {boot_x_b_n gate_b boot_bot_b_n vss}
-    MBXG_B_N   nmos    0.5  0.13    1 2   134.30 mirror {boot_x_b_n boost_b_n boot_bot_b_n vss}
-    MBGND_B_N  nmos      1  0.13    1 2   136.85 mirror {boot_bot_b_n open_b_late vss vss}
-    MBOFFC_B_N nmos      4  0.13    2 2   139.65 mirror {boost_b_n cascode_b_n boost_mid_b_n vss}
-    MBOFF_B_N  nmos      4  0.13    2 2   142.71 mirror {boost_mid_b_n open_b vss vss}
-    # top-plate reset drivers
-    MBXRST_B_N nmos      4  0.13    1 2   145.52 mirror {boot_x_b_n top_reset_b vss vss}
-    MNCAS_B_N  nmos      2  0.13    1 2   148.07 mirror {cascode_b_n top_reset_b vss vss}
-    MPCAS_B_N  pmos      4  0.13    1 2   150.82 mirror {cascode_b_n top_reset_b vdd vdd}
-    CBOOT_B_N  cmim  14.00     -    - 2   161.85 mirror {boot_top_b_n boot_bot_b_n}
-    CBOOT_A_N  cmim  14.00     -    - 2   180.75 mirror {boot_top_a_n boot_bot_a_n}
-    # top-plate reset gate of B
-    MPTRB3     pmos      2  0.13    1 2   220.93 mirror {top_reset_b_b select_b vdd vdd}
-    MPTRB2     pmos      2  0.13    1 2   218.50 mirror {top_reset_b_b en_r_l vdd vdd}
-    MPTRB1     pmos      2  0.13    1 2   216.06 mirror {top_reset_b_b clk vdd vdd}
-    MNTRB1     nmos      3  0.13    2 2   213.06 mirror {top_reset_b_b clk trb_1 vss}
-    MNTRB2     nmos      3  0.13    2 2   210.00 mirror {trb_1 en_r_l trb_2 vss}
-    MNTRB3     nmos      3  0.13    2 2   206.94 mirror {trb_2 select_b vss vss}
-    MNTRBS     nmos      1  0.13    1 2   204.12 mirror {select_b sel_b_n vss vss}
-    MPTRBS     pmos      2  0.13    1 2   201.38 mirror {select_b sel_b_n vdd vdd}
-    MNTRBD     nmos      4  0.13    2 2   198.37 mirror {top_reset_b top_reset_b_b vss vss}
-    MPTRBD     pmos      5  0.13    4 2   194.28 mirror {top_reset_b top_reset_b_b vdd vdd}
+    MDUM_B_N   nmos      4  0.13    4 2   111.12 mirror {out_p vss topb_n vss}
+    MBIN_B_N   nmos      3  0.13    1 2   114.44 mirror {out_n boost_b_n boot_bot_b_n vss}
+    MBCHG_B_N  pmos      1  0.13    1 2   117.19 mirror {boot_top_b_n boost_b_n vdd boot_top_b_n}
+    MBPASS_B_N pmos      4  0.13    1 2   119.62 mirror {boost_b_n boot_x_b_n boot_top_b_n boot_top_b_n}
+    MBXUP_B_N  pmos    0.5  0.13    1 2   122.87 mirror {boot_x_b_n gate_b vdd vdd}
+    MBXDN_B_N  nmos      2  0.13    1 2   125.62 mirror {boot_x_b_n gate_b boot_bot_b_n vss}
+    MBXG_B_N   nmos    0.5  0.13    1 2   128.17 mirror {boot_x_b_n boost_b_n boot_bot_b_n vss}
+    MBGND_B_N  nmos      1  0.13    1 2   130.72 mirror {boot_bot_b_n open_b_late vss vss}
+    MBOFFC_B_N nmos      4  0.13    2 2   133.52 mirror {boost_b_n vdd boost_mid_b_n vss}
+    MBOFF_B_N  nmos      4  0.13    2 2   136.58 mirror {boost_mid_b_n open_b vss vss}
+    CBOOT_B_N  cmim  14.00     -    - 2   147.86 mirror {boot_top_b_n boot_bot_b_n}
+    CBOOT_A_N  cmim  14.00     -    - 2   166.76 mirror {boot_top_a_n boot_bot_a_n}
 }
 set devices [regsub -all -line {^\s*#.*$} $devices {}]
 
@@ -289,7 +233,7 @@ set devices [regsub -all -line {^\s*#.*$} $devices {}]
 set tracks {
     0.8 1.0 {vss}
     0.8 0.2 {phi_s topa_n topa_p}
-    0.8 0.2 {cascode_a_n cascode_a_p phi_s_b}
+    0.8 0.2 {phi_s_b}
     0.8 0.2 {gate_a}
     0.8 0.2 {phi_r_b}
     0.8 0.2 {window_n}
@@ -310,27 +254,18 @@ set tracks {
     0.4 0.2 {boot_top_a_n boot_top_a_p sink_on}
     0.4 0.2 {bias boot_x_a_n boot_x_a_p}
     0.4 0.2 {boost_mid_n boost_mid_p boot_bot_p boot_top_n boot_x_n gb_1 open_a_1 open_b_1 phi_rd rsth_n rsth_p snk_1 snkw_1 wbuf_1}
-    0.4 0.2 {boost_p boot_bot_n ga_1 tra_2 trb_2 window_late_n}
-    0.4 0.2 {rst_1 sink_hold tra_1 trb_1 trk_1 vinn vinp win_1}
-    0.4 0.2 {boost_n boot_top_p boot_x_p cascode_b_n cascode_b_p rst_2 top_reset_a_b top_reset_b_b}
-    0.4 0.2 {boost_mid_b_n boost_mid_b_p sel_a sel_a_fb select_a select_b}
-    0.4 0.2 {boost_b_p boot_x_b_n en_r en_r_xb en_s en_s_xb sel_a_x sel_b sel_b_fb}
-    0.4 0.2 {boot_top_b_n boot_x_b_p en_r_x en_s_x late_2}
+    0.4 0.2 {boost_p boot_bot_n ga_1 window_late_n}
+    0.4 0.2 {rst_1 sink_hold trk_1 vinn vinp win_1}
+    0.4 0.2 {boost_n boot_top_p boot_x_p rst_2}
+    0.4 0.2 {sel_a sel_a_fb}
+    0.4 0.2 {boost_b_p boost_mid_b_n boot_x_b_n en_r en_r_xb en_s en_s_xb sel_a_x sel_b sel_b_fb}
+    0.4 0.2 {boost_mid_b_p boot_top_b_n boot_x_b_p en_r_x en_s_x late_2 sel_b_n}
     0.4 0.2 {boot_bot_b_n boot_bot_b_p clk_l_b late_1 late_3}
-    0.4 0.2 {boost_b_n boot_top_b_p sel_b_x}
-    0.4 0.2 {sel_a_n}
-    0.4 0.2 {sel_b_n}
-    0.4 0.2 {top_reset_a}
-    0.4 0.2 {top_reset_b}
+    0.4 0.2 {boost_b_n boot_top_b_p sel_a_n sel_b_x}
     0.8 0.2 {en_r_l}
     0.8 0.2 {en_s_l topb_n topb_p}
     0.8 1.0 {vdd}
 }
-
-
-
-
-
 
 # ------------------------------------------------------------------------------
 # Drawing
