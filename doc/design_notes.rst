@@ -392,8 +392,8 @@ unless it says extracted.
   and the bootstrapped gate needs another 0.3 ns, so the top plates stay
   near 0.23 V (extracted). The sinks, on in track, still pull the outputs
   to the new sample. Not fixed. A phi_r_b branch in the gate NOR slowed the
-  opening to 1.10 ns at ss_hot and was reverted. Driving the top-plate
-  bootstraps from phi_r_b directly is the next attempt.
+  opening to 1.10 ns at ss_hot and was reverted. A drawn reset device on
+  each plate grounds them (note 22), but it is not in the design yet.
 * The drawn follower draws 614 uA at tt in the channel (277 uA for the
   schematic with its latches, 232 uA in the first cut), from the wider
   drivers and bootstrap capacitors and about 2 pF of wiring. With it,
@@ -492,7 +492,8 @@ bench at ss_cold the differential output is still up to 25.9 mV from its
 settled value when the top-plate switch starts to open, against 18.4 mV
 before, and THD rose from -46.7 to -44.9 dBc against the -45 dBc row
 (``.ci/run`` on a clean clone, extracted). follower_thd is therefore listed as
-missed at ss_cold. No attempt to recover it was simulated.
+missed at ss_cold. Most of that loss comes from the top plates that are not
+grounded in reset (note 22).
 
 16. Comparator kickback in the channel at ss_cold
 =================================================
@@ -716,3 +717,56 @@ No sizing or structure set bits 6 to 1 with margin under 0.1 ns, so the cell
 is unchanged and review-R11-pulse stays listed. The default_pulse bench was
 split off the interface bench and runs in 13 to 23 s a corner, so a row can
 follow the fix.
+
+22. Top plates grounded in reset, not yet in the design
+=======================================================
+
+At ss_cold the window path closes the top-plate switch about 1 ns after clk
+rises, so the plates of the sub-SAR in reset stay near 0.23 V and each
+sample starts from the previous sample of that sub-SAR (231 mV at ss_cold
+and 300 mV at ss_hot 1 ns after the reset edge, extracted). Three attempts
+were tried as netlist edits on the extracted follower.
+
+* A clk-gated reset stack on each plate, with the switch timing unchanged:
+  the switch still closed 0.9 to 1.0 ns after the edge, and its turn-on kick
+  left 3.5 to 4.7 mV at 0.9 ns.
+* The switch closed early on its own (0.47 to 0.56 ns after the edge): the
+  plates discharged through the switch and the output reset with a time
+  constant of about 0.14 ns and kept 15 to 33 mV at 0.9 ns.
+* Early closing and a reset device on each plate: 0.3 to 0.7 mV.
+
+The third was drawn. Each plate has its own 10 um reset device, split in
+halves on both sides of its switch pair so that the dummies' cancellation
+holds (residual -0.0019 fF on A and +0.0001 fF on B). A NAND3 of clk, the
+latched en_r and the latched select drives one line per sub-SAR that rises
+about 0.2 ns after clk, turns the reset devices on, pulls the top-plate
+bootstrap's boot_x low and releases its cascode, so the switch closes about
+0.7 ns after the edge. The phases bench then read the plates at 0.24, 0.38,
+0.24 and 0.18 mV 0.9 ns after the reset edge at tt, ss_cold, ss_hot and
+ff_hot, and opened them 0.509, 0.832, 0.883 and 0.349 ns after the sampling
+edge. At 1.0 ns clk is half-way through its fall, and its coupling into
+out_n moves the plates by 8 to 12 mV through the closed switch whatever the
+reset does, so the row proposed for it reads the end of the reset phase at
+0.9 ns. With the plates grounded, THD at ss_cold read -57.9 dBc, and with
+the followers widened from 30 to 39 um for sink share, the follower bench
+read -59.1, -51.0, -50.2 and -59.5 dBc of THD and 0.907, 0.874, 0.898 and
+0.850 of sink share (``signoff sim signoff/channel.toml BENCH --corner C``,
+extracted). The follower grew to 29,134 um2 and passed its own
+configuration.
+
+In ``.ci/run`` on a clean clone this version failed, and it was taken out of
+the design again. The comparator bench's operating point failed at ss_cold,
+and so did the phases run of the planted window-width fault at ss_hot, so
+that fault was not caught. The channel (run build/signoff/channel in that
+clone) read 6.30, 5.21, 5.94 and 5.21 bit at tt, ss_cold, ss_hot and ff_hot.
+Because each sample now starts from ground, the held amplitude rose by 3 to
+4 LSB at every corner, to 65.4 LSB at ff_hot, past the 64 LSB of the DAC's
+range, so the peaks clip there. The reference error rose to 7.2 mV at
+ss_hot, because the bottom plates that return to vref in reset draw more
+charge from fully grounded plates. B's held samples came out 4.2 % larger
+than A's at ss_cold in a channel run, because B's plates carry 35.5 fF of
+wiring against 30.2 fF on A. Channel power rose to 3.28 mW at tt. Before it
+returns, the operating point of the benches around it must be made to
+converge, vref or the follower's gain must give back the 5 % of range above
+the held peak that the plan asks for, and A's and B's wiring must be
+balanced. The drawing is kept on the branch follower-reset.
