@@ -27,10 +27,10 @@ The follower is drawn (`layout/follower.tcl`), and every channel bench simulates
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
-| enob_typical | >= 5.5 bit at tt | 6.46 | | | | extracted follower; 7.36 bit with the follower's schematic | met |
-| enob_corners | >= 5.0 bit | 6.46 | 5.02 | 5.86 | 3.39 | extracted follower; 6.63 bit at ff_hot with the follower's schematic | missed at ff_hot, pending |
-| enob_stretch | >= 5.8 bit at tt (stretch) | 6.46 | | | | extracted follower | met |
-| channel_power | <= 2.5 mW at tt | 3.15 | | | | extracted follower: 2.17 mW analog plus 0.98 mW logic from OpenSTA on the synthesised netlist, without a clock tree; 2.75 mW with the follower's schematic | missed, pending |
+| enob_typical | >= 5.5 bit at tt | 6.67 | | | | extracted follower | met |
+| enob_corners | >= 5.0 bit | 6.67 | 5.16 | 5.62 | 6.76 | extracted follower | met |
+| enob_stretch | >= 5.8 bit at tt (stretch) | 6.67 | | | | extracted follower | met |
+| channel_power | <= 2.5 mW at tt | 3.13 | | | | extracted follower: 2.14 mW analog plus 0.98 mW logic from OpenSTA on the synthesised netlist, without a clock tree; 2.75 mW with the follower's schematic | missed, pending |
 | follower_thd | <= -45 dBc | -58.8 | -44.9 | -50.2 | -59.1 | extracted, follower bench | missed at ss_cold, pending |
 | comparator_delay | <= 0.9 ns | 0.426 | 0.805 | 0.722 | 0.285 | schematic with wire loads, each corner's own common-mode range, comparator bench | withheld at ss_cold, where the bench's 0.5 mV case decides too late for its bit latch, pending |
 | comparator_offset | sigma <= 4.0 mV, 50 samples at tt | 3.16 | | | | schematic with wire loads | met on the schematic |
@@ -47,7 +47,7 @@ Rows of the project's own configuration, from the design reviews:
 |---|---|---|---|---|---|---|---|
 | top_plate_open | <= 0.9 ns | 0.494 | 0.812 | 0.876 | 0.338 | extracted, phases bench | met |
 | sink_headroom | >= 0.95 | 0.898 | 0.871 | 0.896 | 0.845 | extracted, follower bench | missed, pending |
-| reference_error | <= 1.5 mV | 1.85 | 4.16 | 3.02 | 2.66 | extracted follower, channel bench | missed, pending |
+| reference_error | <= 1.5 mV | 1.87 | 4.17 | 3.02 | 2.74 | extracted follower, channel bench | missed, pending |
 | subsar_bit_errors | 0 | 0 | 0 | 0 | 0 | schematic, 192 cases at every corner, subsar bench | met |
 
 The drawn cells have configurations of their own, `signoff/follower.toml` and `signoff/comparator.toml`, each with the four corners and one row on the block alone.
@@ -57,7 +57,7 @@ The drawn cells have configurations of their own, `signoff/follower.toml` and `s
 | follower (22,693 um2) | clean | match | follower_open <= 0.9 ns | 0.494 | 0.813 | 0.876 | 0.338 | signed off (SIGNOFF PASS) |
 | comparator (2,585 um2) | clean | devices matched by netgen, refused while the schematic keeps its wire loads | block_delay <= 0.9 ns, 3 mV of both signs | 0.537 | none | none | 0.359 | open, pending |
 
-Each top-plate switch of the follower has an always-off dummy of the same drawing beside it, fed from the other output, so the feedthrough of the follower outputs into the floating top plates cancels between the two sides (design notes, note 15). The dummies' load slows the follower's settling, and follower_thd at ss_cold fell from -46.7 to -44.9 dBc. At ff_hot both comparators decide residues of up to 27 mV on the wrong side in the channel with the drawn follower, which the comparator bench does not show, and the cause is open (design notes, note 19). The drawn follower draws about 614 uA at tt against 277 uA for its schematic. The crossed corners of `make crossed` are in the design notes, note 17.
+Each top-plate switch of the follower has an always-off dummy of the same drawing beside it, fed from the other output, so the feedthrough of the follower outputs into the floating top plates cancels between the two sides (design notes, note 15). The dummies' load slows the follower's settling, and the top plates are not grounded in reset at ss_cold, so follower_thd at ss_cold is -44.9 dBc. A drawn reset device on each plate grounds them and gives -51.0 dBc, but with it the comparator bench's operating point failed at ss_cold and the held peak at ff_hot passed the DAC's range, so it is not in the design yet (note 22). The channel bench once read 3.39 bit at ff_hot because its time-step control (trtol 7) flipped the comparators' decisions there; it now runs with trtol 3 (note 19). With the drawn comparator extracted as well, the channel reads 6.31, 3.83, 4.84 and 6.51 bit at tt, ss_cold, ss_hot and ff_hot, because the drawn comparator decides late at the slow corners (note 13). At tt the analog supply splits into 629 uA for the drawn follower, 284 uA for the clock buffer, about 207 uA for each comparator and 198 uA for each cdac (note 20). The cdac's default pulse lasts 0.18 ns at the slow corners against the plan's 0.1 ns (note 21). The crossed corners of `make crossed` are in the design notes, note 17.
 
 <p><img src="doc/images/follower.png" width="400" alt="follower layout"> <img src="doc/images/comparator.png" width="400" alt="comparator layout"></p>
 
