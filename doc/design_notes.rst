@@ -528,7 +528,12 @@ note 18. With that bench, ``.ci/run`` on a clean clone with nothing else
 running took 49 min (2,939 s) on 8 cores, against the 30 minutes aimed at,
 and the channel runs took 10 min 18 s to 12 min 7 s with eight runs
 sharing the machine. ff_hot, the slowest, is just over the 12 minutes
-asked for.
+asked for. With trtol 3 in the channel bench (note 19) and the shared cdac
+nodesets, ``.ci/run`` on a clean clone took 54 min (3,266 s, 371 CPU-minutes)
+on 8 cores with nothing else running. The follower bench (about 20 minutes a
+corner, two cdacs of 360 devices each as its load), the 50 offset samples
+(about 2 minutes each) and the comparator bench (about 13 minutes a corner)
+take most of that time.
 
 ``make offset-yield`` has not been run. Its 300 mismatch samples take about
 2.5 minutes each on one thread, about 95 minutes on 8 cores, so the yield

@@ -80,7 +80,7 @@ The runs below are too long for CI or feed other documents, so they are make tar
 | `make crossed` | each block's shortest bench at the crossings of the supply, temperature, process and passive corners |
 | `make pictures` | the layout pictures in `doc/images/` |
 
-`.ci/run` installs its packages, runs `make check` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails unless every configuration ends SIGNOFF PASS or SIGNOFF OPEN. On a clean clone with nothing else running, `.ci/run` took 49 minutes on 8 cores (2,939 s), against the 30 minutes aimed at. The channel's four extracted runs take 10 to 12 minutes each on one thread, and the follower and comparator benches, the 50 offset samples, the phases and sub-SAR benches follow on the remaining cores.
+`.ci/run` installs its packages, runs `make check` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails unless every configuration ends SIGNOFF PASS or SIGNOFF OPEN. On a clean clone with nothing else running, `.ci/run` took 54 minutes on 8 cores (3,266 s, 371 CPU-minutes), against the 30 minutes aimed at. The channel's four extracted runs take 10 to 12 minutes each on one thread, and the follower and comparator benches, the 50 offset samples, the phases and sub-SAR benches follow on the remaining cores.
 
 ## 3. Tools
 
