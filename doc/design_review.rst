@@ -230,4 +230,6 @@ The findings are listed in the table below with their severity and fix.
        latches are own small latches, and the logic's share comes from the
        routed database once the flow is built.
      - channel_power at tt (the logic's share is still OpenSTA on the
-       synthesised netlist, without a clock tree).
+       synthesised netlist, without a clock tree). The row is missed at
+       3.13 mW, with 2.14 mW of analog power (design notes, note 20), and is
+       listed in signoff/pending.
