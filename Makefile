@@ -25,7 +25,7 @@ SIM       = signoff sim $(CONFIG)
 
 .PHONY: all netlists cosim lint synth test check clean layout
 .PHONY: channel follower comparator offset phases subsar loop interface follower-skew offset-yield
-.PHONY: crossed pictures
+.PHONY: crossed pictures curves
 
 all: netlists cosim synth layout
 
@@ -141,6 +141,28 @@ pictures: doc/images/follower.png doc/images/comparator.png
 doc/images/%.png: build/layout/%.gds scripts/layout_png.py
 	@mkdir -p $(@D)
 	LAYOUT_GDS=$< LAYOUT_PNG=$@ LAYOUT_LYP=$(LYP) klayout -zz -r scripts/layout_png.py
+
+# ------------------------------------------------------------------------------
+# Main curves of the datasheet
+# ------------------------------------------------------------------------------
+
+# matplotlib is installed into a virtual environment of the build, because
+# the machine's Python has none. The channel run alone takes about 12 minutes.
+PLOT_ENV := build/plotenv
+PLOT      = $(PLOT_ENV)/bin/python scripts/plots.py
+
+$(PLOT_ENV)/bin/python:
+	python3 -m venv $(PLOT_ENV)
+	$(PLOT_ENV)/bin/pip install -q matplotlib
+
+curves: all $(PLOT_ENV)/bin/python
+	@mkdir -p build/plots doc/images
+	$(SIM) channel --corner tt --out build/plots/channel
+	tclsh scripts/spectrum_table.tcl build/plots/channel/spec/channel/tt/record.txt 125e6 \
+		build/plots/spectrum_tt.csv
+	$(PLOT) spectrum build/plots/spectrum_tt.csv doc/images/spectrum_tt.png
+	$(SIM) comparator_sweep --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) --out build/plots/comparator
+	$(PLOT) comparator build/plots/comparator/spec/comparator_sweep doc/images/comparator_delay.png
 
 clean:
 	rm -rf build

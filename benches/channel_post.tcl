@@ -18,6 +18,14 @@ set dump [vcd::read [file join $run_folder logic.vcd]]
 set codes [measure::record [vcd::codes $dump d_dvalid $bit_names] 4 32]
 set figures [spectrum::analyse $codes 15]
 
+set record [open [file join $run_folder record.txt] w]
+set index 0
+foreach code $codes {
+    puts $record "$index $code"
+    incr index
+}
+close $record
+
 puts [format "enob_bits = %.3f" [dict get $figures enob_bits]]
 puts [format "sndr_db = %.3f" [dict get $figures sndr_db]]
 puts [format "sfdr_db = %.3f" [dict get $figures sfdr_db]]
