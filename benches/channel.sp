@@ -103,8 +103,8 @@ alogic_out [d_en_r d_en_s d_sel_a d_sel_b d_clr_a d_clr_b d_en_a d_en_b
 * Run
 * ------------------------------------------------------------------------------
 
-* Codes 0 and 1 are read before any conversion and 2 and 3 are the two
-* discarded samples, so 36 strobes give the 32-sample record.
+* The first strobe carries B's conversion of the sample at 15 ns, which is
+* discarded, so 33 strobes give the 32-sample record.
 .csparam supply    = {vdd}
 .csparam reference = {vrefdc}
 .csparam period    = {tclk}

@@ -15,7 +15,7 @@ set run_folder $env(SIGNOFF_DIR)
 
 set bit_names {d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0}
 set dump [vcd::read [file join $run_folder logic.vcd]]
-set codes [measure::record [vcd::codes $dump d_dvalid $bit_names] 4 32]
+set codes [measure::record [vcd::codes $dump d_dvalid $bit_names] 1 32]
 set figures [spectrum::analyse $codes 15]
 
 puts [format "enob_bits = %.3f" [dict get $figures enob_bits]]

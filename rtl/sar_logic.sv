@@ -111,6 +111,30 @@ module sar_logic (
     end
 
     // -------------------------------------------------------------------------
+    // First whole conversion after reset
+    // -------------------------------------------------------------------------
+
+    // The first three reads after reset are not conversions of the input. A
+    // and B were idle through reset, and en_r and en_s for A's first period 0
+    // were launched while rst_n was low, so that period neither resets nor
+    // tracks. B's first conversion, which starts in period 4 of the same
+    // pass, is the first whole one. The strobe is enabled once A has ended
+    // its second period 0, after the read of A's first code and before the
+    // read of B's first.
+    logic armed;
+    logic strobe_enable;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            armed         <= 1'b0;
+            strobe_enable <= 1'b0;
+        end else if (period == PERIOD_RESET_A) begin
+            armed         <= 1'b1;
+            strobe_enable <= armed;
+        end
+    end
+
+    // -------------------------------------------------------------------------
     // Decision read and output register
     // -------------------------------------------------------------------------
 
@@ -150,10 +174,10 @@ module sar_logic (
             dvalid <= 1'b0;
             if (period == PERIOD_RESET_A) begin
                 dout_last <= held_a;
-                dvalid    <= 1'b1;
+                dvalid    <= strobe_enable;
             end else if (period == PERIOD_RESET_B) begin
                 dout_last <= held_b;
-                dvalid    <= 1'b1;
+                dvalid    <= strobe_enable;
             end
         end
     end
