@@ -25,7 +25,7 @@ SIM       = signoff sim $(CONFIG)
 
 .PHONY: all netlists cosim lint synth test check clean layout
 .PHONY: channel follower comparator offset phases subsar loop interface follower-skew offset-yield
-.PHONY: crossed pictures
+.PHONY: crossed pictures reset
 
 all: netlists cosim synth layout
 
@@ -95,6 +95,10 @@ check: lint all test
 
 channel: all
 	$(SIM) channel --corner $(CORNER)
+
+# Icarus reset test of the RTL and the synthesised netlist
+reset: synth
+	$(SIM) reset
 
 follower comparator offset phases subsar: netlists
 	$(SIM) $@ --corner $(CORNER)
