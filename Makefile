@@ -25,7 +25,7 @@ SIM       = signoff sim $(CONFIG)
 
 .PHONY: all netlists cosim lint synth test check clean layout
 .PHONY: channel follower comparator offset phases subsar loop interface follower-skew offset-yield
-.PHONY: crossed pictures reset
+.PHONY: crossed pictures reset logic
 
 all: netlists cosim synth layout
 
@@ -99,6 +99,10 @@ channel: all
 # Icarus reset test of the RTL and the synthesised netlist
 reset: synth
 	$(SIM) reset
+
+# Logic around the channel model, sine and ramp against an ideal quantizer
+logic:
+	$(SIM) logic
 
 follower comparator offset phases subsar: netlists
 	$(SIM) $@ --corner $(CORNER)
