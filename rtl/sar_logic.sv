@@ -118,9 +118,9 @@ module sar_logic (
     // and B were idle through reset, and en_r and en_s for A's first period 0
     // were launched while rst_n was low, so that period neither resets nor
     // tracks. B's first conversion, which starts in period 4 of the same
-    // pass, is the first whole one. The strobe is enabled once A has ended
-    // its second period 0, after the read of A's first code and before the
-    // read of B's first.
+    // pass, is the first whole one. The strobe is enabled by the edge that
+    // ends A's second period 0, which itself reads A's first code unstrobed,
+    // so the first strobe is B's, at the fourteenth rising edge after reset.
     logic armed;
     logic strobe_enable;
 
