@@ -7,8 +7,9 @@
 // A sample is taken at the rising clk edge that ends a track phase (a low
 // phase in which en_s was latched high), and goes to the sub-SAR whose select
 // is high there. Its ideal code is min(127, max(0, 64 + floor(v / lsb))) with
-// v = vin_p - vin_n at that edge and lsb = vref k / (64 follower_gain) volts at
-// the input; sampled_input_a and sampled_input_b hold v from that edge on.
+// v = vin_p - vin_n at that edge and lsb = vref k / (64 g) volts at the input,
+// g being that sub-SAR's follower gain; sampled_input_a and sampled_input_b
+// hold v from that edge on.
 module channel_model (
     input  logic       clk,
     input  real        vin_p, vin_n,
@@ -23,13 +24,15 @@ module channel_model (
     // -------------------------------------------------------------------------
 
     // Every quantity below must appear exactly once in the file, in SI units
-    localparam int COUNT = 13;
+    localparam int COUNT = 15;
 
     string names [COUNT] = '{
         "vref",                   // V, reference at the bottom plates
         "dac_attenuation",        // k, array over array plus top-plate parasitics
-        "follower_gain",          // held differential over input differential
-        "follower_offset",        // V, held differential at zero input
+        "follower_gain_a",        // held differential of A over input differential
+        "follower_gain_b",        // the same for B
+        "follower_offset_a",      // V, held differential of A at zero input
+        "follower_offset_b",      // V, the same for B
         "follower_tau",           // s, follower output into the array
         "top_open_delay",         // s, sampling edge to top-plate switch opening
         "reset_memory",           // share of the previous sample left after reset
@@ -44,7 +47,8 @@ module channel_model (
     real values [COUNT];
     bit  seen   [COUNT];
 
-    real vref, dac_attenuation, follower_gain, follower_offset, follower_tau;
+    real vref, dac_attenuation, follower_gain_a, follower_gain_b;
+    real follower_offset_a, follower_offset_b, follower_tau;
     real top_open_delay, reset_memory, sampling_noise;
     real comparator_offset_a, comparator_offset_b;
     real comparator_noise_a, comparator_noise_b, comparator_resolution;
@@ -107,20 +111,22 @@ module channel_model (
 
         vref                  = values[0];
         dac_attenuation       = values[1];
-        follower_gain         = values[2];
-        follower_offset       = values[3];
-        follower_tau          = values[4];
-        top_open_delay        = values[5];
-        reset_memory          = values[6];
-        sampling_noise        = values[7];
-        comparator_offset_a   = values[8];
-        comparator_offset_b   = values[9];
-        comparator_noise_a    = values[10];
-        comparator_noise_b    = values[11];
-        comparator_resolution = values[12];
+        follower_gain_a       = values[2];
+        follower_gain_b       = values[3];
+        follower_offset_a     = values[4];
+        follower_offset_b     = values[5];
+        follower_tau          = values[6];
+        top_open_delay        = values[7];
+        reset_memory          = values[8];
+        sampling_noise        = values[9];
+        comparator_offset_a   = values[10];
+        comparator_offset_b   = values[11];
+        comparator_noise_a    = values[12];
+        comparator_noise_b    = values[13];
+        comparator_resolution = values[14];
 
-        if (vref <= 0.0 || dac_attenuation <= 0.0 || follower_gain <= 0.0)
-            $fatal(1, "channel_model: %s: vref, dac_attenuation and follower_gain must be positive", path);
+        if (vref <= 0.0 || dac_attenuation <= 0.0 || follower_gain_a <= 0.0 || follower_gain_b <= 0.0)
+            $fatal(1, "channel_model: %s: vref, dac_attenuation and the follower gains must be positive", path);
         if (follower_tau < 0.0 || top_open_delay < 0.0 || sampling_noise < 0.0 ||
             comparator_noise_a < 0.0 || comparator_noise_b < 0.0 || comparator_resolution < 0.0)
             $fatal(1, "channel_model: %s: time constants, noise and resolution must not be negative", path);
@@ -160,11 +166,12 @@ module channel_model (
 
     // First-order follower from the plates' start value: a ramp target through
     // the track phase, then the held target until the top-plate switch opens.
-    function automatic real follower_output(input real start, input real input_start,
-                                            input real input_sample, input real track_time);
+    function automatic real follower_output(input real gain, input real offset, input real start,
+                                            input real input_start, input real input_sample,
+                                            input real track_time);
         real target_start, target_sample, slope, sampled;
-        target_start  = follower_gain * input_start + follower_offset;
-        target_sample = follower_gain * input_sample + follower_offset;
+        target_start  = gain * input_start + offset;
+        target_sample = gain * input_sample + offset;
         if (follower_tau == 0.0) return target_sample;
         slope   = track_time > 0.0 ? (target_sample - target_start) / track_time : 0.0;
         sampled = target_sample - slope * follower_tau
@@ -244,12 +251,14 @@ module channel_model (
         track_time  = ($realtime - track_start_time) * 1.0e-9;
 
         if (tracking_a) begin
-            held_voltage_a  = follower_output(held_voltage_a, track_start_input, input_now, track_time)
+            held_voltage_a  = follower_output(follower_gain_a, follower_offset_a, held_voltage_a,
+                                              track_start_input, input_now, track_time)
                             + sampling_noise * $dist_normal(seed_sampling, 0, MICRO) / MICRO;
             sampled_input_a = input_now;
         end
         if (tracking_b) begin
-            held_voltage_b  = follower_output(held_voltage_b, track_start_input, input_now, track_time)
+            held_voltage_b  = follower_output(follower_gain_b, follower_offset_b, held_voltage_b,
+                                              track_start_input, input_now, track_time)
                             + sampling_noise * $dist_normal(seed_sampling, 0, MICRO) / MICRO;
             sampled_input_b = input_now;
         end
