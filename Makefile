@@ -25,7 +25,7 @@ SIM       = signoff sim $(CONFIG)
 
 .PHONY: all netlists cosim lint synth test check clean layout
 .PHONY: channel follower comparator offset phases subsar loop interface follower-skew offset-yield
-.PHONY: crossed pictures
+.PHONY: crossed pictures model-linearity model-sweep model-yield
 
 all: netlists cosim synth layout
 
@@ -129,6 +129,42 @@ CROSSED := ff_low_hot,ss_high_cold,ss_cold_bcs,ff_hot_wcs
 crossed: all
 	set -o pipefail; signoff sim signoff/sweeps/crossed.toml phases comparator loop subsar \
 		--corner $(CROSSED) -j $(JOBS) --out build/signoff/crossed | tee build/crossed.log
+
+# ------------------------------------------------------------------------------
+# Model records too long for CI, on the model bench's parameters
+# ------------------------------------------------------------------------------
+
+MODEL_RUNS   := build/signoff/model_corners/spec/model
+MODEL_PARAMS := $(foreach corner,tt ss_cold ss_hot ff_hot,$(MODEL_RUNS)/$(corner)_sample_1/model.params)
+
+# The comparator's offset sigma over 50 samples at tt (.ci/run, schematic)
+OFFSET_SIGMA ?= 3.16e-3
+
+# The model bench at every corner, once; each record takes the parameter file
+# of sample 1 from these runs. Remove build/signoff/model_corners after a
+# design change.
+$(MODEL_PARAMS) &: | netlists layout
+	set -o pipefail; $(SIM) model --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) \
+		--out build/signoff/model_corners | tee build/model_corners.log
+
+# DNL, INL and code density around plus and minus 3/4 of full scale
+model-linearity: $(MODEL_PARAMS)
+	@mkdir -p build/model
+	set -o pipefail; tclsh model/linearity.tcl $(MODEL_RUNS)/$(CORNER)_sample_1/model.params \
+		build/model/linearity_$(CORNER).txt | tee build/model/linearity_$(CORNER).log
+
+# SNDR against input frequency at every corner, as CSV
+model-sweep: $(MODEL_PARAMS)
+	@mkdir -p build/model
+	set -o pipefail; tclsh model/sweep.tcl build/model/sweep.csv \
+		$(foreach corner,tt ss_cold ss_hot ff_hot,$(corner)=$(MODEL_RUNS)/$(corner)_sample_1/model.params) \
+		| tee build/model/sweep.log
+
+# model_sndr over 300 drawn offsets of both comparators
+model-yield: $(MODEL_PARAMS)
+	@mkdir -p build/model
+	set -o pipefail; tclsh model/yield.tcl $(MODEL_RUNS)/$(CORNER)_sample_1/model.params \
+		$(OFFSET_SIGMA) build/model/yield_$(CORNER).csv 300 | tee build/model/yield_$(CORNER).log
 
 # ------------------------------------------------------------------------------
 # Pictures of the drawn cells

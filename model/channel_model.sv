@@ -53,16 +53,20 @@ module channel_model (
     real comparator_offset_a, comparator_offset_b;
     real comparator_noise_a, comparator_noise_b, comparator_resolution;
 
+    // Digits, signs, points and exponents only. The verdict is kept in flags,
+    // because a return from inside the loop crashes Icarus.
     function automatic bit is_number(input string text);
-        bit digit = 0;
-        if (text.len() == 0) return 0;
+        bit  digit, other;
+        byte character;
+        digit = 0;
+        other = 0;
         for (int index = 0; index < text.len(); index++) begin
-            byte character = text[index];
+            character = text[index];
             if (character >= "0" && character <= "9") digit = 1;
             else if (character != "+" && character != "-" && character != "." &&
-                     character != "e" && character != "E") return 0;
+                     character != "e" && character != "E") other = 1;
         end
-        return digit;
+        is_number = digit && !other;
     endfunction
 
     task automatic read_parameters();
