@@ -35,9 +35,10 @@ proc logic::read_parameters {path} {
     return $parameters
 }
 
-# Input LSB in volts: the DAC step on the top plates over the follower's gain
+# Input LSB in volts: the DAC step on the top plates over the follower's gain.
+# An ideal quantizer has one LSB, so the gains of A and B must be equal.
 proc logic::lsb {parameters} {
-    foreach name {vref dac_attenuation follower_gain} {
+    foreach name {vref dac_attenuation follower_gain_a follower_gain_b} {
         if {![dict exists $parameters $name]} {
             error "parameter '$name' missing"
         }
@@ -46,7 +47,10 @@ proc logic::lsb {parameters} {
         }
     }
     dict with parameters {
-        return [expr {$vref * $dac_attenuation / (64.0 * $follower_gain)}]
+        if {$follower_gain_a != $follower_gain_b} {
+            error "follower gains $follower_gain_a and $follower_gain_b differ"
+        }
+        return [expr {$vref * $dac_attenuation / (64.0 * $follower_gain_a)}]
     }
 }
 

@@ -29,7 +29,11 @@ test lsb-model {the model's ideal parameters give vref k / (64 gain)} -body {
 
 test lsb-incomplete {a missing parameter is an error} -body {
     logic::lsb [logic::read_parameters [file join $cases logic_incomplete.params]]
-} -returnCodes error -result {parameter 'follower_gain' missing}
+} -returnCodes error -result {parameter 'follower_gain_a' missing}
+
+test lsb-unequal {unequal follower gains of A and B are an error} -body {
+    logic::lsb [logic::read_parameters [file join $cases logic_unequal.params]]
+} -returnCodes error -result {follower gains 0.9 and 0.91 differ}
 
 test lsb-garbled {a value that is not a number is an error} -body {
     logic::read_parameters [file join $cases logic_garbled.params]
