@@ -55,7 +55,13 @@ foreach {name settings} $runs {
     set result [logic::compare [read $channel] $lsb]
     close $channel
 
-    foreach figure {checked differing extra missing} label {codes_checked codes_differing strobes_extra strobes_missing} {
+    set labels {
+        checked    codes_checked
+        differing  codes_differing
+        extra      strobes_extra
+        missing    strobes_missing
+    }
+    foreach {figure label} $labels {
         puts [format "%s_%s = %d" $name $label [dict get $result $figure]]
     }
     incr checked [dict get $result checked]
