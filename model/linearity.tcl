@@ -6,30 +6,6 @@
 
 source [file join [file dirname [info script]] model.tcl]
 
-# DNL and INL in LSB from the hits of codes 1 to 126, the end codes taking
-# what lies beyond the range
-proc code_density {codes} {
-    set hits [lrepeat 128 0]
-    foreach code $codes {
-        lset hits $code [expr {[lindex $hits $code] + 1}]
-    }
-    set inner [lrange $hits 1 126]
-    set mean [expr {[tcl::mathop::+ {*}$inner] / 126.0}]
-    if {$mean == 0} {
-        error "no code between 1 and 126 was hit"
-    }
-    set dnl {}
-    set inl {}
-    set sum 0.0
-    foreach count $inner {
-        set value [expr {$count / $mean - 1.0}]
-        set sum [expr {$sum + $value}]
-        lappend dnl $value
-        lappend inl $sum
-    }
-    return [list $hits $dnl $inl]
-}
-
 proc main {arguments} {
     if {[llength $arguments] ni {2 3}} {
         error "usage: linearity.tcl PARAMETERS OUTPUT ?SAMPLES?"
@@ -48,7 +24,7 @@ proc main {arguments} {
     set program [model::compile $folder]
     set codes [model::record $program $parameter_file [file rootname $output].codes 0 \
                    [expr {1.04 * $range}] $samples ramp]
-    lassign [code_density $codes] hits dnl inl
+    lassign [model::code_density $codes] hits dnl inl
 
     set worst_dnl 0.0
     set worst_inl 0.0

@@ -258,6 +258,33 @@ proc model::tone_figures {codes signal_bin} {
     return [spectrum::analyse $codes $signal_bin]
 }
 
+# DNL and INL in LSB from the hits of codes 1 to 126, the end codes taking
+# what lies beyond the range
+proc model::code_density {codes} {
+    set hits [lrepeat 128 0]
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 127} {
+            error "'$code' is no code"
+        }
+        lset hits $code [expr {[lindex $hits $code] + 1}]
+    }
+    set inner [lrange $hits 1 126]
+    set mean [expr {[tcl::mathop::+ {*}$inner] / 126.0}]
+    if {$mean == 0} {
+        error "no code between 1 and 126 was hit"
+    }
+    set dnl {}
+    set inl {}
+    set sum 0.0
+    foreach count $inner {
+        set value [expr {$count / $mean - 1.0}]
+        set sum [expr {$sum + $value}]
+        lappend dnl $value
+        lappend inl $sum
+    }
+    return [list $hits $dnl $inl]
+}
+
 # Strobes of the logic's dump that fall before a time, so that a record can
 # start at the same conversion whatever the logic strobes after reset
 proc model::strobes_before {dump strobe time} {

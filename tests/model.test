@@ -205,6 +205,30 @@ test strobes-before {strobes are counted up to a time, in both orders of edges} 
          [model::strobes_before $dump strobe 7e-9]
 } -result {0 1 3}
 
+test density-flat {equal hits on every code give zero DNL and INL} -body {
+    set codes {}
+    for {set code 0} {$code < 128} {incr code} {
+        lappend codes $code $code
+    }
+    lassign [model::code_density $codes] hits dnl inl
+    list [lindex $hits 5] [expr {max(abs([tcl::mathfunc::max {*}$dnl]), abs([tcl::mathfunc::min {*}$dnl]))}] \
+        [expr {abs([lindex $inl end])}]
+} -result {2 0.0 0.0}
+
+test density-wide-code {a code twice as wide reads DNL +1 and a narrow one -1} -body {
+    set codes {}
+    for {set code 0} {$code < 128} {incr code} {
+        set count [expr {$code == 16 ? 8 : ($code == 112 ? 0 : 4)}]
+        lappend codes {*}[lrepeat $count $code]
+    }
+    lassign [model::code_density $codes] hits dnl inl
+    list [format %.3f [lindex $dnl 15]] [format %.3f [lindex $dnl 111]] [format %.3f [lindex $inl 15]]
+} -result {1.000 -1.000 1.000}
+
+test density-garbled {a code outside 0 to 127 is an error} -body {
+    model::code_density {1 2 128}
+} -returnCodes error -result {'128' is no code}
+
 # ------------------------------------------------------------------------------
 # Bad parameter files
 # ------------------------------------------------------------------------------
