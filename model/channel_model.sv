@@ -26,22 +26,23 @@ module channel_model (
     // Every quantity below must appear exactly once in the file, in SI units
     localparam int COUNT = 15;
 
+    // Sources are the block runs of benches/model.tcl at the corner
     string names [COUNT] = '{
-        "vref",                   // V, reference at the bottom plates
-        "dac_attenuation",        // k, array over array plus top-plate parasitics
-        "follower_gain_a",        // held differential of A over input differential
-        "follower_gain_b",        // the same for B
-        "follower_offset_a",      // V, held differential of A at zero input
-        "follower_offset_b",      // V, the same for B
-        "follower_tau",           // s, follower output into the array
-        "top_open_delay",         // s, sampling edge to top-plate switch opening
-        "reset_memory",           // share of the previous sample left after reset
-        "sampling_noise",         // V rms, kT/C on the held differential
-        "comparator_offset_a",    // V, differential input where A flips
-        "comparator_offset_b",    // V, differential input where B flips
-        "comparator_noise_a",     // V rms, input-referred, per decision
-        "comparator_noise_b",     // V rms, input-referred, per decision
-        "comparator_resolution"   // V, residue left undecided in the low phase
+        "vref",                   // V, bottom-plate reference, the bench's source
+        "dac_attenuation",        // k, bit 6 step over vref / 2, follower run
+        "follower_gain_a",        // held A over input differential, follower run
+        "follower_gain_b",        // held B over input differential, follower run
+        "follower_offset_a",      // V, held A at zero input, follower run
+        "follower_offset_b",      // V, held B at zero input, follower run
+        "follower_tau",           // s, output charging the plates, follower run
+        "top_open_delay",         // s, sampling edge to top-plate opening, follower run
+        "reset_memory",           // previous sample left after reset, follower run
+        "sampling_noise",         // V rms, kT/C of hold node and array, netlist
+        "comparator_offset_a",    // V, input where A flips, trim search
+        "comparator_offset_b",    // V, input where B flips, trim search
+        "comparator_noise_a",     // V rms per decision, estimate from .noise
+        "comparator_noise_b",     // V rms per decision, estimate from .noise
+        "comparator_resolution"   // V, residue undecided when clk rises, decision times
     };
 
     real values [COUNT];
