@@ -10,7 +10,8 @@
 .param vcm     = 0.3
 .param trim_a  = 0
 .param trim_b  = 0
-.param tclk    = 2n
+.param thigh   = 1n
+.param tlow    = 2n
 
 * ------------------------------------------------------------------------------
 * Supplies, clock and enable
@@ -18,7 +19,11 @@
 
 vsupply  vdd 0 {vdd}
 
-vclock   clock_source 0 pulse(0 {vdd} 0 50p 50p {tclk/2-50p} {tclk})
+* The low phase lasts 2 ns instead of 1 ns, so that inputs near the offset
+* still decide at the slow corners; at ss_cold the trim search otherwise
+* read every trial near zero as undecided and closed its bracket at 0 mV.
+* Decision times are taken from the falling edge and do not depend on it.
+vclock   clock_source 0 pulse(0 {vdd} 0 50p 50p {thigh-50p} {thigh+tlow})
 rclock   clock_source clock_drive 50
 xclock_a clk_a clock_drive vdd 0 sg13g2_buf_4
 xclock_b clk_b clock_drive vdd 0 sg13g2_buf_4
@@ -68,7 +73,7 @@ xload_dn_b dn_b 0 cap_cmim w=5.8u l=5.8u m=1
 * ------------------------------------------------------------------------------
 
 * Each trial runs two clock periods and reads the second decision, made
-* after the falling edge at 3 ns, so the comparator has been through one
+* after the falling edge at 4 ns, so the comparator has been through one
 * full reset first.
 .control
 save vdd dp_a dn_a dp_b dn_b
@@ -83,12 +88,12 @@ foreach trim -30m 30m
   alterparam trim_a = $trim
   alterparam trim_b = $trim
   reset
-  tran 5p 4.2n
-  meas tran level avg v(vdd) from=0.5n to=4n > /dev/null
-  meas tran dp_a_peak max v(dp_a) from=3n to=4n > /dev/null
-  meas tran dn_a_peak max v(dn_a) from=3n to=4n > /dev/null
-  meas tran dp_b_peak max v(dp_b) from=3n to=4n > /dev/null
-  meas tran dn_b_peak max v(dn_b) from=3n to=4n > /dev/null
+  tran 5p 6.2n
+  meas tran level avg v(vdd) from=0.5n to=6n > /dev/null
+  meas tran dp_a_peak max v(dp_a) from=4n to=6n > /dev/null
+  meas tran dn_a_peak max v(dn_a) from=4n to=6n > /dev/null
+  meas tran dp_b_peak max v(dp_b) from=4n to=6n > /dev/null
+  meas tran dn_b_peak max v(dn_b) from=4n to=6n > /dev/null
   let up_a = dp_a_peak gt level/2 and dn_a_peak lt level/2
   let up_b = dp_b_peak gt level/2 and dn_b_peak lt level/2
   let down_a = dn_a_peak gt level/2 and dp_a_peak lt level/2
@@ -115,12 +120,12 @@ if $failed = 0
     alterparam trim_a = $trim_a
     alterparam trim_b = $trim_b
     reset
-    tran 5p 4.2n
-    meas tran level avg v(vdd) from=0.5n to=4n > /dev/null
-    meas tran dp_a_peak max v(dp_a) from=3n to=4n > /dev/null
-    meas tran dn_a_peak max v(dn_a) from=3n to=4n > /dev/null
-    meas tran dp_b_peak max v(dp_b) from=3n to=4n > /dev/null
-    meas tran dn_b_peak max v(dn_b) from=3n to=4n > /dev/null
+    tran 5p 6.2n
+    meas tran level avg v(vdd) from=0.5n to=6n > /dev/null
+    meas tran dp_a_peak max v(dp_a) from=4n to=6n > /dev/null
+    meas tran dn_a_peak max v(dn_a) from=4n to=6n > /dev/null
+    meas tran dp_b_peak max v(dp_b) from=4n to=6n > /dev/null
+    meas tran dn_b_peak max v(dn_b) from=4n to=6n > /dev/null
     let up_a = dp_a_peak gt level/2 and dn_a_peak lt level/2
     let up_b = dp_b_peak gt level/2 and dn_b_peak lt level/2
     let down_a = dn_a_peak gt level/2 and dp_a_peak lt level/2
@@ -169,8 +174,8 @@ if $failed = 0
     alterparam trim_a = $trim_a
     alterparam trim_b = $trim_b
     reset
-    tran 5p 4.2n
-    meas tran level avg v(vdd) from=0.5n to=4n > /dev/null
+    tran 5p 6.2n
+    meas tran level avg v(vdd) from=0.5n to=6n > /dev/null
     let half = level/2
     let edge = -1
     let decided_a = -1

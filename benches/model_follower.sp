@@ -5,9 +5,10 @@
 
 * Included by benches/model.tcl after the corner's header and cells. The
 * follower holds a DC input of +2 vstep on the first samples of B and A (10
-* and 18 ns) and -2 vstep on their second (26 and 34 ns), into both cdacs.
-* The clock, enables and nodesets are those of the follower benches, which
-* skip A's first track because its sample comes from the operating point.
+* and 18 ns) and -2 vstep on their second and third (26 to 50 ns), into both
+* cdacs. The clock, enables and nodesets are those of the follower benches,
+* which skip A's first track because its sample comes from the operating
+* point.
 
 .param vcm     = 0.8
 .param vstep   = 0.15
@@ -113,21 +114,20 @@ xdac vdd vss vref top_p top_n dp dn clr
 .control
 save v(clk) v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(vref)
 + v(x1.out_p) v(x1.out_n) v(x1.boost_a_p) v(x1.boost_a_n) v(x1.boost_b_p) v(x1.boost_b_n)
-tran 100p 35.2n 0 50p
+tran 100p 51.2n 0 50p
 let held_a = v(topa_p) - v(topa_n)
 let held_b = v(topb_p) - v(topb_n)
 let output = v(x1.out_p) - v(x1.out_n)
 set failed = 0
 
-* Samples of B, A, B and A at the rising edges near 10, 18, 26 and 34 ns.
-* Each is read 0.95 ns after its edge, once the top-plate switch has opened
-* at every corner.
-let held = vector(4)
+* Samples of B and A in turn at the rising edges from 10 ns to 50 ns. Each
+* is read 0.95 ns after its edge, once the top-plate switch has opened at
+* every corner.
+let held = vector(6)
 let opening = 0
 let rise = 0
-let memory = 0
 let index = 0
-foreach time 9.5n 17.5n 25.5n 33.5n
+foreach time 9.5n 17.5n 25.5n 33.5n 41.5n 49.5n
   let edge = -1
   meas tran edge when v(clk)=$&half rise=1 td=$time
   let read = edge + 0.95n
@@ -148,7 +148,7 @@ foreach time 9.5n 17.5n 25.5n 33.5n
     set failed = 1
   end
   let held[index] = value
-  let opening = opening + (max(opened_p, opened_n) - edge) / 4
+  let opening = opening + (max(opened_p, opened_n) - edge) / 6
 
   * The output charges from its reset level through track; half and nine
   * tenths of the held value are 0.69 and 2.30 time constants on.
@@ -162,25 +162,28 @@ foreach time 9.5n 17.5n 25.5n 33.5n
     echo "error: sample $&index does not settle through track"
     set failed = 1
   end
-  let rise = rise + (most_time - half_time) / log(5) / 4
+  let rise = rise + (most_time - half_time) / log(5) / 6
   let index = index + 1
 end
-
-* Plates at the end of each sub-SAR's second reset, against its first sample
-meas tran reset_b find held_b at=24.95n
-meas tran reset_a find held_a at=32.95n
-let memory = (reset_b / held[0] + reset_a / held[1]) / 2
 
 * A's bit 6 set on the p side lowers topa_p by vref k / 2
 meas tran plate_before find v(topa_p) at=20.9n
 meas tran plate_after find v(topa_p) at=22.9n
 meas tran reference find v(vref) at=22.9n
 
+* The plates are not always emptied in reset, so each held sample may carry
+* a share of the same sub-SAR's previous one. The first samples start from
+* empty plates; the second and third hold the same input, so their change
+* against the first gives that share and the targets behind them.
 if $failed = 0
-  let gain_a = (held[1] - held[3]) / swing
-  let gain_b = (held[0] - held[2]) / swing
-  let offset_a_mv = (held[1] + held[3]) / 2 * 1e3
-  let offset_b_mv = (held[0] + held[2]) / 2 * 1e3
+  let memory_b = (held[4] - held[2]) / (held[2] - held[0])
+  let memory_a = (held[5] - held[3]) / (held[3] - held[1])
+  let low_b = held[2] - memory_b * held[0]
+  let low_a = held[3] - memory_a * held[1]
+  let gain_a = (held[1] - low_a) / swing
+  let gain_b = (held[0] - low_b) / swing
+  let offset_a_mv = (held[1] + low_a) / 2 * 1e3
+  let offset_b_mv = (held[0] + low_b) / 2 * 1e3
   let attenuation = 2 * (plate_before - plate_after) / reference
   let tau_ns = rise * 1e9
   let open_ns = opening * 1e9
@@ -190,7 +193,8 @@ if $failed = 0
   echo "follower_offset_b_mv = $&offset_b_mv"
   echo "follower_tau_ns = $&tau_ns"
   echo "top_open_ns = $&open_ns"
-  echo "reset_memory = $&memory"
+  echo "reset_memory_a = $&memory_a"
+  echo "reset_memory_b = $&memory_b"
   echo "dac_attenuation = $&attenuation"
 else
   echo "error: follower figures withheld"

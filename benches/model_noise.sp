@@ -45,18 +45,24 @@ rdrain_an xcomparator_a.xn 0 1k
 rdrain_bp xcomparator_b.xp 0 1k
 rdrain_bn xcomparator_b.xn 0 1k
 
-* The enable latches are closed while clk is low, so they are given their
-* enabled state.
-.nodeset v(xcomparator_a.en_l)={vdd} v(xcomparator_a.en_x)=0
-.nodeset v(xcomparator_b.en_l)={vdd} v(xcomparator_b.en_x)=0
+* The enable latches are closed while clk is low and can settle either way
+* in the operating point, which left the tail off at ss_cold. Each is held
+* enabled through 100 ohm.
+venable_hold enable_hold 0 {vdd}
+rhold_a xcomparator_a.en_l enable_hold 100
+rhold_b xcomparator_b.en_l enable_hold 100
 
-.csparam band = {noise_band}
+.csparam band   = {noise_band}
+.csparam supply = {vdd}
 
 .control
 op
 let drain_v = v(xcomparator_a.xp)
 let tail_v = v(xcomparator_a.tail)
 print drain_v tail_v
+if tail_v < supply - 0.3
+  echo "error: the tail of comparator A is off in the operating point"
+end
 noise v(xcomparator_a.xp, xcomparator_a.xn) vinput_ap dec 20 1meg $&band
 setplot noise2
 let noise_a_uv = inoise_total * 1e6

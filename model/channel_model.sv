@@ -24,7 +24,7 @@ module channel_model (
     // -------------------------------------------------------------------------
 
     // Every quantity below must appear exactly once in the file, in SI units
-    localparam int COUNT = 15;
+    localparam int COUNT = 16;
 
     // Sources are the block runs of benches/model.tcl at the corner
     string names [COUNT] = '{
@@ -36,7 +36,8 @@ module channel_model (
         "follower_offset_b",      // V, held B at zero input, follower run
         "follower_tau",           // s, output charging the plates, follower run
         "top_open_delay",         // s, sampling edge to top-plate opening, follower run
-        "reset_memory",           // previous sample left after reset, follower run
+        "reset_memory_a",         // share of A's previous held sample kept, follower run
+        "reset_memory_b",         // share of B's previous held sample kept, follower run
         "sampling_noise",         // V rms, kT/C of hold node and array, netlist
         "comparator_offset_a",    // V, input where A flips, trim search
         "comparator_offset_b",    // V, input where B flips, trim search
@@ -50,7 +51,7 @@ module channel_model (
 
     real vref, dac_attenuation, follower_gain_a, follower_gain_b;
     real follower_offset_a, follower_offset_b, follower_tau;
-    real top_open_delay, reset_memory, sampling_noise;
+    real top_open_delay, reset_memory_a, reset_memory_b, sampling_noise;
     real comparator_offset_a, comparator_offset_b;
     real comparator_noise_a, comparator_noise_b, comparator_resolution;
 
@@ -122,13 +123,14 @@ module channel_model (
         follower_offset_b     = values[5];
         follower_tau          = values[6];
         top_open_delay        = values[7];
-        reset_memory          = values[8];
-        sampling_noise        = values[9];
-        comparator_offset_a   = values[10];
-        comparator_offset_b   = values[11];
-        comparator_noise_a    = values[12];
-        comparator_noise_b    = values[13];
-        comparator_resolution = values[14];
+        reset_memory_a        = values[8];
+        reset_memory_b        = values[9];
+        sampling_noise        = values[10];
+        comparator_offset_a   = values[11];
+        comparator_offset_b   = values[12];
+        comparator_noise_a    = values[13];
+        comparator_noise_b    = values[14];
+        comparator_resolution = values[15];
 
         if (vref <= 0.0 || dac_attenuation <= 0.0 || follower_gain_a <= 0.0 || follower_gain_b <= 0.0)
             $fatal(1, "channel_model: %s: vref, dac_attenuation and the follower gains must be positive", path);
@@ -165,12 +167,14 @@ module channel_model (
     // -------------------------------------------------------------------------
 
     real held_voltage_a, held_voltage_b;      // differential top plates, DAC unswitched
+    real carried_a, carried_b;                // previous sample left on the plates
     real sampled_input_a, sampled_input_b;    // vin_p - vin_n at the sampling edge
     real track_start_time, track_start_input;
     logic tracking_a, tracking_b;
 
-    // First-order follower from the plates' start value: a ramp target through
-    // the track phase, then the held target until the top-plate switch opens.
+    // First-order follower from empty plates: a ramp target through the track
+    // phase, then the held target until the top-plate switch opens. What the
+    // reset leaves of the previous sample is added to the result.
     function automatic real follower_output(input real gain, input real offset, input real start,
                                             input real input_start, input real input_sample,
                                             input real track_time);
@@ -229,6 +233,8 @@ module channel_model (
         seed_b = seed_sampling + 2;
         held_voltage_a  = 0.0;
         held_voltage_b  = 0.0;
+        carried_a       = 0.0;
+        carried_b       = 0.0;
         sampled_input_a = 0.0;
         sampled_input_b = 0.0;
         tracking_a = 1'b0;
@@ -256,22 +262,22 @@ module channel_model (
         track_time  = ($realtime - track_start_time) * 1.0e-9;
 
         if (tracking_a) begin
-            held_voltage_a  = follower_output(follower_gain_a, follower_offset_a, held_voltage_a,
+            held_voltage_a  = follower_output(follower_gain_a, follower_offset_a, 0.0,
                                               track_start_input, input_now, track_time)
-                            + sampling_noise * $dist_normal(seed_sampling, 0, MICRO) / MICRO;
+                            + carried_a + sampling_noise * $dist_normal(seed_sampling, 0, MICRO) / MICRO;
             sampled_input_a = input_now;
         end
         if (tracking_b) begin
-            held_voltage_b  = follower_output(follower_gain_b, follower_offset_b, held_voltage_b,
+            held_voltage_b  = follower_output(follower_gain_b, follower_offset_b, 0.0,
                                               track_start_input, input_now, track_time)
-                            + sampling_noise * $dist_normal(seed_sampling, 0, MICRO) / MICRO;
+                            + carried_b + sampling_noise * $dist_normal(seed_sampling, 0, MICRO) / MICRO;
             sampled_input_b = input_now;
         end
         tracking_a = 1'b0;
         tracking_b = 1'b0;
 
-        if (reset_phase && select_a) held_voltage_a = reset_memory * held_voltage_a;
-        if (reset_phase && select_b) held_voltage_b = reset_memory * held_voltage_b;
+        if (reset_phase && select_a) carried_a = reset_memory_a * held_voltage_a;
+        if (reset_phase && select_b) carried_b = reset_memory_b * held_voltage_b;
 
         if (clr_a) begin
             set_p_a = '0;

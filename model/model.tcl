@@ -9,7 +9,7 @@ namespace eval model {
     variable names {
         vref dac_attenuation
         follower_gain_a follower_gain_b follower_offset_a follower_offset_b
-        follower_tau top_open_delay reset_memory sampling_noise
+        follower_tau top_open_delay reset_memory_a reset_memory_b sampling_noise
         comparator_offset_a comparator_offset_b
         comparator_noise_a comparator_noise_b comparator_resolution
     }
@@ -337,7 +337,7 @@ proc model::block_runs {folder} {
     ngspice $follower_deck [file join $folder model_follower.log]
     set follower [figures [file join $folder model_follower.log] {
         follower_gain_a follower_gain_b follower_offset_a_mv follower_offset_b_mv
-        follower_tau_ns top_open_ns reset_memory dac_attenuation
+        follower_tau_ns top_open_ns reset_memory_a reset_memory_b dac_attenuation
     }]
 
     # Parameters, each with its source
@@ -361,7 +361,8 @@ proc model::block_runs {folder} {
         follower_offset_b     [expr {[dict get $follower follower_offset_b_mv] * 1e-3}] \
         follower_tau          [expr {[dict get $follower follower_tau_ns] * 1e-9}] \
         top_open_delay        [expr {[dict get $follower top_open_ns] * 1e-9}] \
-        reset_memory          [dict get $follower reset_memory] \
+        reset_memory_a        [dict get $follower reset_memory_a] \
+        reset_memory_b        [dict get $follower reset_memory_b] \
         sampling_noise        [sampling_noise $env(SIGNOFF_TEMP) $hold $top $gain] \
         comparator_offset_a   [expr {[dict get $comparator offset_a_mv] * 1e-3}] \
         comparator_offset_b   [expr {[dict get $comparator offset_b_mv] * 1e-3}] \
@@ -371,13 +372,14 @@ proc model::block_runs {folder} {
     set sources [dict create \
         vref                  "the bench's reference, as in the channel bench" \
         dac_attenuation       "bit 6 step of cdac A on topa_p, model_follower" \
-        follower_gain_a       "held A at +-0.3 V, model_follower" \
-        follower_gain_b       "held B at +-0.3 V, model_follower" \
-        follower_offset_a     "held A at +-0.3 V, model_follower" \
-        follower_offset_b     "held B at +-0.3 V, model_follower" \
+        follower_gain_a       "held A at +0.3 V and -0.3 V, model_follower" \
+        follower_gain_b       "held B at +0.3 V and -0.3 V, model_follower" \
+        follower_offset_a     "held A at +0.3 V and -0.3 V, model_follower" \
+        follower_offset_b     "held B at +0.3 V and -0.3 V, model_follower" \
         follower_tau          "output from 1/2 to 9/10 of the held value in track, model_follower" \
         top_open_delay        "sampling edge to top-plate switch opening, model_follower" \
-        reset_memory          "plates at the end of reset over the previous sample, model_follower" \
+        reset_memory_a        "three samples of A, the last two alike, model_follower" \
+        reset_memory_b        "three samples of B, the last two alike, model_follower" \
         sampling_noise        [format "kT/C of %.1f fF hold node and %.1f fF array, cells' cap_cmim" \
                                    [expr {$hold * 1e15}] [expr {$top * 1e15}]] \
         comparator_offset_a   "trim search, model_comparator" \

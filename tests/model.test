@@ -281,7 +281,7 @@ test read-missing {the bench's reader refuses a file with a name left out} -body
 
 test read-ideal {the ideal file reads back with every name} -body {
     llength [dict keys [model::read_parameters $ideal]]
-} -result 15
+} -result 16
 
 test write-missing {writing a parameter set with a name left out is an error} -body {
     set parameters [model::read_parameters $ideal]
