@@ -4,8 +4,8 @@
 * ==============================================================================
 
 * Included by benches/model.tcl after the corner's header and cells. The
-* follower holds a DC input of +2 vstep on the first samples of B and A (10
-* and 18 ns) and -2 vstep on their second and third (26 to 50 ns), into both
+* follower holds a DC input of +2 vstep on the first two samples of B and A
+* (10 to 34 ns) and -2 vstep on their next two (42 to 66 ns), into both
 * cdacs. The clock, enables and nodesets are those of the follower benches,
 * which skip A's first track because its sample comes from the operating
 * point.
@@ -15,7 +15,7 @@
 .param vrefdc  = 0.47
 .param tclk    = 2n
 .param tlaunch = 0.3n
-.param tturn   = 22n
+.param tturn   = 38n
 
 * ------------------------------------------------------------------------------
 * Supplies, input and reference
@@ -55,8 +55,8 @@ xbuffer_b   sel_b sel_b_source vdd vss sg13g2_buf_4
 
 * The DAC step of A is set by a pulse on dp while its pointer is at bit 6,
 * once A holds its first sample, and cleared in A's next period 0.
-vdecide   decide_source 0 pwl(0 0 21n 0 21.05n {vdd} 21.5n {vdd} 21.55n 0)
-vclear    clear_source  0 pwl(0 {vdd} 1.9n {vdd} 1.95n 0 32n 0 32.05n {vdd} 33.9n {vdd} 33.95n 0)
+vdecide   decide_source 0 pwl(0 0 37n 0 37.05n {vdd} 37.5n {vdd} 37.55n 0)
+vclear    clear_source  0 pwl(0 {vdd} 1.9n {vdd} 1.95n 0 48n 0 48.05n {vdd} 49.9n {vdd} 49.95n 0)
 xbuffer_d decide_a decide_source vdd vss sg13g2_buf_1
 xbuffer_c clear_a  clear_source  vdd vss sg13g2_buf_1
 
@@ -114,20 +114,20 @@ xdac vdd vss vref top_p top_n dp dn clr
 .control
 save v(clk) v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(vref)
 + v(x1.out_p) v(x1.out_n) v(x1.boost_a_p) v(x1.boost_a_n) v(x1.boost_b_p) v(x1.boost_b_n)
-tran 100p 51.2n 0 50p
+tran 100p 67.2n 0 50p
 let held_a = v(topa_p) - v(topa_n)
 let held_b = v(topb_p) - v(topb_n)
 let output = v(x1.out_p) - v(x1.out_n)
 set failed = 0
 
-* Samples of B and A in turn at the rising edges from 10 ns to 50 ns. Each
+* Samples of B and A in turn at the rising edges from 10 ns to 66 ns. Each
 * is read 0.95 ns after its edge, once the top-plate switch has opened at
 * every corner.
-let held = vector(6)
+let held = vector(8)
 let opening = 0
 let rise = 0
 let index = 0
-foreach time 9.5n 17.5n 25.5n 33.5n 41.5n 49.5n
+foreach time 9.5n 17.5n 25.5n 33.5n 41.5n 49.5n 57.5n 65.5n
   let edge = -1
   meas tran edge when v(clk)=$&half rise=1 td=$time
   let read = edge + 0.95n
@@ -148,7 +148,7 @@ foreach time 9.5n 17.5n 25.5n 33.5n 41.5n 49.5n
     set failed = 1
   end
   let held[index] = value
-  let opening = opening + (max(opened_p, opened_n) - edge) / 6
+  let opening = opening + (max(opened_p, opened_n) - edge) / 8
 
   * The output charges from its reset level through track; half and nine
   * tenths of the held value are 0.69 and 2.30 time constants on.
@@ -162,28 +162,36 @@ foreach time 9.5n 17.5n 25.5n 33.5n 41.5n 49.5n
     echo "error: sample $&index does not settle through track"
     set failed = 1
   end
-  let rise = rise + (most_time - half_time) / log(5) / 6
+  let rise = rise + (most_time - half_time) / log(5) / 8
   let index = index + 1
 end
 
 * A's bit 6 set on the p side lowers topa_p by vref k / 2
-meas tran plate_before find v(topa_p) at=20.9n
-meas tran plate_after find v(topa_p) at=22.9n
-meas tran reference find v(vref) at=22.9n
+meas tran plate_before find v(topa_p) at=36.9n
+meas tran plate_after find v(topa_p) at=38.9n
+meas tran reference find v(vref) at=38.9n
 
-* The plates are not always emptied in reset, so each held sample may carry
-* a share of the same sub-SAR's previous one. The first samples start from
-* empty plates; the second and third hold the same input, so their change
-* against the first gives that share and the targets behind them.
+* The plates are not always emptied in reset, so each held sample takes a
+* share m of the same sub-SAR's previous one, h(k) = (1 - m) t(k) + m h(k-1)
+* for a target t. The first samples start from the operating point and only
+* lead in; the second to fourth give m and the targets at both inputs.
 if $failed = 0
-  let memory_b = (held[4] - held[2]) / (held[2] - held[0])
-  let memory_a = (held[5] - held[3]) / (held[3] - held[1])
-  let low_b = held[2] - memory_b * held[0]
-  let low_a = held[3] - memory_a * held[1]
-  let gain_a = (held[1] - low_a) / swing
-  let gain_b = (held[0] - low_b) / swing
-  let offset_a_mv = (held[1] + low_a) / 2 * 1e3
-  let offset_b_mv = (held[0] + low_b) / 2 * 1e3
+  let memory_b = (held[6] - held[4]) / (held[4] - held[2])
+  let memory_a = (held[7] - held[5]) / (held[5] - held[3])
+  if abs(memory_a) > 0.9 or abs(memory_b) > 0.9
+    echo "error: held samples do not settle towards their input"
+    set failed = 1
+  end
+end
+if $failed = 0
+  let high_b = (held[2] - memory_b * held[0]) / (1 - memory_b)
+  let high_a = (held[3] - memory_a * held[1]) / (1 - memory_a)
+  let low_b = (held[4] - memory_b * held[2]) / (1 - memory_b)
+  let low_a = (held[5] - memory_a * held[3]) / (1 - memory_a)
+  let gain_a = (high_a - low_a) / swing
+  let gain_b = (high_b - low_b) / swing
+  let offset_a_mv = (high_a + low_a) / 2 * 1e3
+  let offset_b_mv = (high_b + low_b) / 2 * 1e3
   let attenuation = 2 * (plate_before - plate_after) / reference
   let tau_ns = rise * 1e9
   let open_ns = opening * 1e9

@@ -36,8 +36,8 @@ module channel_model (
         "follower_offset_b",      // V, held B at zero input, follower run
         "follower_tau",           // s, output charging the plates, follower run
         "top_open_delay",         // s, sampling edge to top-plate opening, follower run
-        "reset_memory_a",         // share of A's previous held sample kept, follower run
-        "reset_memory_b",         // share of B's previous held sample kept, follower run
+        "reset_memory_a",         // share of A's previous held sample in its next, follower run
+        "reset_memory_b",         // share of B's previous held sample in its next, follower run
         "sampling_noise",         // V rms, kT/C of hold node and array, netlist
         "comparator_offset_a",    // V, input where A flips, trim search
         "comparator_offset_b",    // V, input where B flips, trim search
@@ -173,8 +173,9 @@ module channel_model (
     logic tracking_a, tracking_b;
 
     // First-order follower from empty plates: a ramp target through the track
-    // phase, then the held target until the top-plate switch opens. What the
-    // reset leaves of the previous sample is added to the result.
+    // phase, then the held target until the top-plate switch opens. Plates
+    // that the reset does not empty keep a share m of the previous sample, so
+    // the held value is (1 - m) times the follower's plus m times that one.
     function automatic real follower_output(input real gain, input real offset, input real start,
                                             input real input_start, input real input_sample,
                                             input real track_time);
@@ -262,13 +263,15 @@ module channel_model (
         track_time  = ($realtime - track_start_time) * 1.0e-9;
 
         if (tracking_a) begin
-            held_voltage_a  = follower_output(follower_gain_a, follower_offset_a, 0.0,
+            held_voltage_a  = (1.0 - reset_memory_a)
+                            * follower_output(follower_gain_a, follower_offset_a, 0.0,
                                               track_start_input, input_now, track_time)
                             + carried_a + sampling_noise * $dist_normal(seed_sampling, 0, MICRO) / MICRO;
             sampled_input_a = input_now;
         end
         if (tracking_b) begin
-            held_voltage_b  = follower_output(follower_gain_b, follower_offset_b, 0.0,
+            held_voltage_b  = (1.0 - reset_memory_b)
+                            * follower_output(follower_gain_b, follower_offset_b, 0.0,
                                               track_start_input, input_now, track_time)
                             + carried_b + sampling_noise * $dist_normal(seed_sampling, 0, MICRO) / MICRO;
             sampled_input_b = input_now;

@@ -378,8 +378,8 @@ proc model::block_runs {folder} {
         follower_offset_b     "held B at +0.3 V and -0.3 V, model_follower" \
         follower_tau          "output from 1/2 to 9/10 of the held value in track, model_follower" \
         top_open_delay        "sampling edge to top-plate switch opening, model_follower" \
-        reset_memory_a        "three samples of A, the last two alike, model_follower" \
-        reset_memory_b        "three samples of B, the last two alike, model_follower" \
+        reset_memory_a        "four samples of A, two at each input, model_follower" \
+        reset_memory_b        "four samples of B, two at each input, model_follower" \
         sampling_noise        [format "kT/C of %.1f fF hold node and %.1f fF array, cells' cap_cmim" \
                                    [expr {$hold * 1e15}] [expr {$top * 1e15}]] \
         comparator_offset_a   "trim search, model_comparator" \
