@@ -31,6 +31,9 @@ puts [format "sndr_db = %.3f" [dict get $figures sndr_db]]
 puts [format "sfdr_db = %.3f" [dict get $figures sfdr_db]]
 puts [format "amplitude_lsb = %.2f" [dict get $figures signal]]
 
+# Interleaving image of A against B, fs/2 - fin
+puts [format "bin1_spur_dbc = %.2f" [spectrum::image_dbc $codes 15]]
+
 # ------------------------------------------------------------------------------
 # Power: analog from the deck, logic from OpenSTA
 # ------------------------------------------------------------------------------
