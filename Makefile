@@ -25,6 +25,7 @@ SIM       = signoff sim $(CONFIG)
 
 .PHONY: all netlists cosim lint synth test check clean layout
 .PHONY: channel follower comparator offset phases subsar loop interface follower-skew offset-yield
+.PHONY: channel-skew
 .PHONY: crossed pictures curves
 
 all: netlists cosim synth layout
@@ -117,6 +118,11 @@ interface: netlists
 
 follower-skew: netlists
 	$(SIM) follower_skew --corner tt
+
+# A's top-plate opening moved 30 ps behind B's, then the channel with it
+channel-skew: all
+	$(SIM) channel_skew_edge --corner tt
+	$(SIM) channel_skew --corner tt
 
 # Yield of the A-B offset difference over 300 samples, taken in pairs
 offset-yield: netlists
