@@ -11,7 +11,7 @@
 
 * The load on A's switch-off line moves A's top-plate opening 29 ps later at
 * tt (channel skew edge bench). A opens about 9 ps before B without it, so
-* skew_ps reads about 20 ps; --at skew_c=100f gives 30 ps between A and B.
+* skew_ps reads about 20 ps. With --at skew_c=100f it reads 29 ps.
 .param skew_c = 72f
 xskew xchannel.xfollower.open_a vss cparasitic c={skew_c}
 
