@@ -680,7 +680,42 @@ wider phase drivers, larger bootstrap capacitors and about 2 pF of wiring
 default decision and the comparator's wider enable inverter load the clock
 net and its buffer. Every block clocks at 500 MHz, so the logic's budget of
 1.0 to 1.2 mW leaves about 1.3 mW for the analog part, against 2.14 mW.
-No attempt to reduce it has been simulated yet.
+
+A copy of the tt channel deck with every block on its schematic and a
+zero-volt source in the supply of each group of devices (run build/prof of
+the working copy on the branch power) split the current further. Each
+comparator's 40 um enable device, which carries its tail current, draws
+77 uA, and the two inverters that drive its 40 um clocked tail 63 uA. The
+two followers carry 124 uA, and the follower's phase drivers and bootstraps
+most of the rest of its schematic's 378 uA. The 12 stack precharge devices
+of each cdac drew 73 uA, far more than their 0.3 to 1 um suggests.
+
+Two attempts were simulated, each with ``signoff sim signoff/channel.toml
+BENCH --corner C`` (drawn follower extracted, the other blocks on their
+schematics).
+
+* The clock buffer sg13g2_buf_8 in place of sg13g2_buf_16 gave 2.117 mW of
+  analog power at tt (from 2.14) with 6.77 bit, and 5.38 bit at ss_cold.
+  Most of the buffer's current charges the gates on the clock net, so its
+  own share is small. Not kept.
+* The stack node of a bit that is not pointed is precharged to vdd, so that
+  a decision pulse cannot pull the bit's qb down by charge sharing. Once the
+  bit is set, q holds its mid node low through the hold device, so every
+  later decision on the same side drew current from vdd through the
+  precharge, the decision device and the hold device. A PMOS gated by q in
+  series with each precharge device breaks that path. Analog power at tt
+  fell to 1.978 mW (channel 2.96 mW). ENOB read 6.67, 5.06, 5.57 and
+  6.76 bit at tt, ss_cold, ss_hot and ff_hot, the sub-SAR bench at ss_cold
+  counted no bit error, and the default pulse did not move. But the phases
+  bench's operating point then failed at tt, with or without nodesets on
+  the new precharge and stack nodes, and so did the comparator bench's at
+  ss_cold until the new nodes were given nodesets. The change is kept on
+  the branch power and is not in the design.
+
+Neither attempt comes near the row. The drawn follower's wiring alone takes
+about 0.25 mA more than its schematic, and the logic with its clock tree
+reads about as much as the whole analog budget, so the 2.5 mW needs a
+redrawn follower and a logic with fewer registers on the 500 MHz clock.
 
 21. Default pulse width
 =======================
@@ -775,3 +810,54 @@ returns, the operating point of the benches around it must be made to
 converge, vref or the follower's gain must give back the 5 % of range above
 the held peak that the plan asks for, and A's and B's wiring must be
 balanced. The drawing is kept on the branch follower-reset.
+
+23. Strobes before the first whole conversion after reset
+=========================================================
+
+dvalid rose at the 2nd, 6th and 10th rising edges after rst_n was released.
+The first two strobes read sub-SARs that had been idle through reset. The
+third read A's first conversion, which had neither reset nor tracked,
+because en_r and en_s for A's first period 0 are launched a period ahead,
+while rst_n was still low. With the model it read 63 whatever the input.
+Two flip-flops, cleared by reset and stepped at the end of each of A's
+period 0, now enable dvalid from the end of A's second period 0. The first
+strobe is B's first conversion, sampled at the 6th rising edge and strobed
+at the 14th, and the controls and dout are unchanged. The channel bench now
+skips one strobe. Its record is still 32 samples and ENOB at tt is 6.672 bit
+(``signoff sim signoff/channel.toml channel --corner tt``). The two
+flip-flops raise the logic's power from 0.981 to 1.040 mW (OpenSTA on the
+synthesised netlist, with that run's activity).
+
+24. Bin-1 spur of the channel record
+====================================
+
+The channel's 32-point record reads a bin-1 spur (fs/2 - fin, the
+interleaving image of the tone) of -49.5 dBc at tt, with or without skew
+between A's and B's top-plate openings, against the -55 dBc that the design
+review asks for with 30 ps of skew. In the drawn follower A's plates open
+about 9 ps before B's (0.478 and 0.487 ns after clk at tt). A 72 fF load on
+A's switch-off line moves A's opening 28.7 ps later (``signoff sim
+signoff/channel.toml channel_skew_edge --corner tt``), 19.7 ps after B's,
+and 100 fF puts it 29.4 ps after B's.
+
+=====================================  ============  =====  ==============
+Run (tt, extracted follower)           A - B skew    ENOB   Bin-1 spur
+=====================================  ============  =====  ==============
+channel                                -9 ps         6.67   -49.48 dBc
+channel_skew, 72 fF                    +19.7 ps      6.71   -49.55 dBc
+channel_skew, 100 fF                   +29.4 ps      6.64   -48.70 dBc
+=====================================  ============  =====  ==============
+
+The skew changes at most 3 of the 32 codes, each by one LSB, so the input
+switch does set the sampling instant. The spur comes from a gain mismatch
+of about 0.7 % between A's and B's samples (the ratio of the even to the odd
+samples' amplitude is 0.993 in all three runs, read from their record.txt
+files), which alone gives
+-49.5 dBc. The record's quantization also lifts bin 1 above -55 dBc for
+about half of the tone's phases (an ideal 7-bit quantizer at 60.6 LSB over
+400 phases, median -54.2 dBc, a calculation with scripts/spectrum.tcl
+that is not kept in the repository), so the target cannot be judged in a 32-point
+record. No fix was simulated. The gain difference must be traced to the
+drawn top plates' wiring or to the references first, and the spur judged
+in a longer record. These runs were made before the strobe change of note
+23, which moves the record by one sample.
