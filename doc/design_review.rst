@@ -54,8 +54,12 @@ The findings are listed in the table below with their severity and fix.
      - The input switch's edge is the one sampling instant. The sinks stay on,
        and a delayed copy of phi_s made inside the follower opens the top-plate
        switch about 0.5 ns later.
-     - ``make follower-skew`` (top-plate edge moved by 20 ps). The channel run
-       with 30 ps of sel_a/sel_b skew is not built yet.
+     - ``make follower-skew`` (top-plate edge moved by 20 ps). ``make
+       channel-skew`` runs the channel with A's top-plate opening 29 ps after
+       B's: the bin-1 spur reads -48.7 dBc against -49.5 dBc without the
+       skew, and the skew moves at most 3 of 32 codes by one LSB. The -55 dBc
+       target is missed without skew too, because of a 0.7 % gain mismatch
+       between A and B (design notes, note 24), and stays listed.
    * - R3
      - At ss_cold and the negative full-scale peak, the follower output is
        near 0.08 V and a strong-inversion sink drops into triode, which
