@@ -25,8 +25,11 @@ vsupply    vdd   0 {vdd}
 vfollower  vdd_f 0 {vdd}
 vground    vss   0 0
 
-vinput_p source_p 0 pwl(0 {vcm+vstep} {tturn} {vcm+vstep} {tturn+0.1n} {vcm-vstep})
-vinput_n source_n 0 pwl(0 {vcm-vstep} {tturn} {vcm-vstep} {tturn+0.1n} {vcm+vstep})
+* The input starts at the common mode, as in the follower benches, whose
+* operating point converges at every corner; starting at +2 vstep, it
+* failed at ss_hot on one mismatch sample.
+vinput_p source_p 0 pwl(0 {vcm} 2n {vcm} 2.1n {vcm+vstep} {tturn} {vcm+vstep} {tturn+0.1n} {vcm-vstep})
+vinput_n source_n 0 pwl(0 {vcm} 2n {vcm} 2.1n {vcm-vstep} {tturn} {vcm-vstep} {tturn+0.1n} {vcm+vstep})
 rinput_p source_p vinp 50
 rinput_n source_n vinn 50
 
@@ -83,6 +86,7 @@ xdac_b vdd vss vref topb_p topb_n vss vss vdd vss vss vss vss vss vss vss
 * input load
 xcomparator_a vdd vss vdd vss topa_p topa_n dp_a dn_a q_a qb_a comparator
 xcomparator_b vdd vss vdd vss topb_p topb_n dp_b dn_b q_b qb_b comparator
+.nodeset v(q_a)=0 v(qb_a)={vdd} v(q_b)=0 v(qb_b)={vdd}
 
 .subckt cdac_model vdd vss vref top_p top_n dp dn clr
 + ptr6 ptr5 ptr4 ptr3 ptr2 ptr1 ptr0
