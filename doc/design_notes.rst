@@ -861,3 +861,49 @@ record. No fix was simulated. The gain difference must be traced to the
 drawn top plates' wiring or to the references first, and the spur judged
 in a longer record. These runs were made before the strobe change of note
 23, which moves the record by one sample.
+
+25. Channel model and its block runs
+====================================
+
+The model bench takes every parameter of model/channel_model.sv from short
+block runs at the corner and mismatch sample (benches/model.tcl). These
+problems were met while building it.
+
+* With a cdac on each comparator's decision outputs, each trial of the
+  offset trim search took 22 s at tt. A 5.8 um cap_cmim (about 51 fF) on
+  each decision output now stands for the gates of the cdac's set stacks,
+  and a trial takes 4 s.
+* At ss_cold the 1 ns low phase left inputs near the offset undecided, so
+  both brackets of the search closed at their first midpoint and both
+  comparators read 0 mV. The search's clock now has a 2 ns low phase, and
+  decision times are still taken from the falling edge.
+* Held in evaluation at DC, the latch pulls the input pair's drains to the
+  tail and leaves the pair in triode, and .noise read 9.2 mV rms at tt. A
+  1 kohm load from each drain to ground keeps the pair saturated, as early
+  in an evaluation. Over a noise bandwidth of 1/(2t), with t the 10 mV
+  decision time, the estimate is 0.19 mV rms at tt. At ss_cold the enable
+  latch settled disabled in the operating point, and the estimate read
+  105 mV. Each enable latch is now held enabled through 100 ohm, and the
+  estimate is 0.15 mV.
+* The follower run's operating point failed on single mismatch samples at
+  tt and ss_hot. The comparators that load the plates are now held in
+  reset, the input starts at the common mode and the SR latches get a
+  starting state, and it converges on every sample.
+* A return inside a loop of an automatic function crashed vvp (Icarus 13)
+  on a garbled parameter file. The number check keeps its verdict in flags
+  instead.
+
+At the slow corners each held sample depends on its sub-SAR's previous one,
+because the top plates are not emptied in reset (note 22). Three versions of
+the follower run were tried at ss_cold. One sample per input from empty
+plates gave gains of 0.55 and 0.63 and a model SNDR of 7.1 dB. A third
+sample with a one-step carry gave 21.5 to 23.7 dB. The run in use takes a
+lead-in pair and two samples per input and fits h(k) = (1 - m) t(k) +
+m h(k-1), with m of 0.16 to 0.19 for A and 0.05 for B at ss_cold and 0.001
+at tt and ff_hot. It gives 27.0 to 28.8 dB at ss_cold, 4 to 5 dB below the
+transistor channel's 32.2 to 32.8 dB, and it puts A's gain above B's where
+the channel's codes had A 2.8 % below B. The model_sndr row is therefore
+missed at ss_cold by the design (the channel's own SNDR is under 34 dB
+there) and further by the model. At ff_hot sample 2 comparator B's offset is
+9.1 mV against 3.5 mV at tt with the same draw, so the A-B difference of
+11.3 mV takes that sample to 33.0 dB (design review R6).
