@@ -212,6 +212,8 @@ curves: all $(PLOT_ENV)/bin/python
 	$(PLOT) spectrum build/plots/spectrum_tt.csv doc/images/spectrum_tt.png
 	$(SIM) comparator_sweep --corner tt,ss_cold,ss_hot,ff_hot -j $(JOBS) --out build/plots/comparator
 	$(PLOT) comparator build/plots/comparator/spec/comparator_sweep doc/images/comparator_delay.png
+	$(MAKE) model-sweep
+	$(PLOT) model build/model/sweep.csv doc/images/model_sndr.png
 
 clean:
 	rm -rf build
