@@ -17,17 +17,22 @@ RTL      := rtl/sar_logic.sv
 COSIM    := build/cosim/sar_cosim.so
 SYNTH    := build/synth/sar_logic.v
 
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/sar_logic/base
+ROUTED       := $(FLOW_RESULTS)/6_final.odb
+FLOW_SOURCES := flow/config.mk flow/sar_logic.sdc flow/post_cts.tcl flow/make_tracks.tcl \
+                flow/fastroute.tcl scripts/flow.tcl
+
 LAYOUTS  := build/layout/follower.gds build/layout/comparator.gds
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 JOBS     ?= 2
 
 SIM       = signoff sim $(CONFIG)
 
-.PHONY: all netlists cosim lint synth test check clean layout
+.PHONY: all netlists cosim lint synth flow flow-delays test check clean layout
 .PHONY: channel follower comparator offset phases subsar loop interface follower-skew offset-yield
 .PHONY: crossed pictures
 
-all: netlists cosim synth layout
+all: netlists cosim synth flow layout
 
 # ------------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -78,6 +83,20 @@ synth: $(SYNTH)
 $(SYNTH): scripts/synth.tcl $(RTL)
 	@mkdir -p $(@D)
 	cd $(@D) && SYNTH_NETLIST=sar_logic.v TMPDIR=/tmp yosys -q -c ../../scripts/synth.tcl -l synth.log
+
+# ------------------------------------------------------------------------------
+# Logic through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+
+flow: $(ROUTED)
+
+$(ROUTED): $(RTL) $(FLOW_SOURCES)
+	tclsh scripts/flow.tcl build/flow
+
+# Clock-to-port delays of the control ports at each Liberty corner, the
+# logic delays of the channel bench
+flow-delays: $(ROUTED)
+	tclsh scripts/flow_delays.tcl build/flow
 
 # ------------------------------------------------------------------------------
 # Own tests
