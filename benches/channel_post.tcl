@@ -24,12 +24,12 @@ puts [format "sfdr_db = %.3f" [dict get $figures sfdr_db]]
 puts [format "amplitude_lsb = %.2f" [dict get $figures signal]]
 
 # ------------------------------------------------------------------------------
-# Power: analog from the deck, logic from OpenSTA
+# Power: analog from the deck, logic from the routed database
 # ------------------------------------------------------------------------------
 
-# The logic draws no current in ngspice, so its share is OpenSTA's report_power
-# on the synthesised netlist with this run's port activity. That netlist has
-# no clock tree yet.
+# The logic draws no current in ngspice, so its share is report_power on the
+# routed logic at the typical Liberty, with its clock tree and parasitics and
+# this run's port activity.
 set rename {d_clk clk d_rst_n rst_n
     d_en_r en_r d_en_s en_s d_sel_a sel_a d_sel_b sel_b
     d_clr_a clr_a d_clr_b clr_b d_en_a en_a d_en_b en_b d_dvalid dvalid}
@@ -43,12 +43,12 @@ foreach bit {6 5 4 3 2 1 0} {
 set activity [file join $run_folder logic_activity.vcd]
 vcd::write $dump $activity sar_logic $rename
 
-set env(LOGIC_NETLIST) [file join $root build synth sar_logic.v]
+set env(LOGIC_RESULTS) [file join $root build flow results ihp-sg13g2 sar_logic base]
 set env(LOGIC_VCD) $activity
-if {![file readable $env(LOGIC_NETLIST)]} {
-    error "no synthesised logic $env(LOGIC_NETLIST)"
+if {![file readable [file join $env(LOGIC_RESULTS) 6_final.odb]]} {
+    error "no routed logic in $env(LOGIC_RESULTS)"
 }
-set report [exec sta -no_splash -exit [file join $root scripts logic_power.tcl] 2>@1]
+set report [exec openroad -no_splash -exit [file join $root scripts logic_power.tcl] 2>@1]
 set logic_mw [expr {1000.0 * [measure::sta_total_power $report]}]
 set analog_mw [measure::single_value [file join $run_folder power.txt]]
 
