@@ -65,11 +65,12 @@ cdvalid dvalid 0 20f
 * ------------------------------------------------------------------------------
 
 * Every bridge and d_cosim delay is set here, because XSPICE defaults to 1 ns.
-* The logic's delay stands for its clock tree, clock-to-output and boundary
-* wiring: 1.0 ns at the slow corners, 0.5 ns at tt and 0.3 ns at ff_hot, keyed
-* on the supply, which differs for each process here. The routed logic's own
-* clock-pin-to-port delays will replace these figures.
-.param logic_delay = {vdd < 1.14 ? 1n : (vdd < 1.26 ? 0.5n : 0.3n)}
+* The logic's delay is the routed logic's longest clock-pin-to-port delay of
+* a control port (clr_a at every corner, make flow-delays), from the flow's
+* STA with parasitics and the 5% derate: slow Liberty at the ss corners,
+* typical at tt and fast at ff_hot, keyed on the supply, which differs for
+* each process here.
+.param logic_delay = {vdd < 1.14 ? 0.811n : (vdd < 1.26 ? 0.519n : 0.349n)}
 
 alogic_in [clk reset_source
 + bits_a6 bits_a5 bits_a4 bits_a3 bits_a2 bits_a1

@@ -37,9 +37,10 @@ export MAKE_TRACKS        = $(FLOW_DESIGN_DIR)/make_tracks.tcl
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
 
-# The stock repair after the tree would run against an ideal clock, because
-# the SDC is only read again with the tree in place. The repair runs in
-# flow/post_cts.tcl instead, which cannot see SDC_FILE.
+# The SDC leaves the clock ideal until the tree is built, so the stock repair
+# after the tree is skipped. post_cts.tcl reads the SDC again with the tree in
+# place and repairs against it. SDC_FILE is unset by then, so its path goes
+# under a name of its own.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL       = $(FLOW_DESIGN_DIR)/post_cts.tcl
 export SAR_LOGIC_SDC      = $(SDC_FILE)

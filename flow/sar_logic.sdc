@@ -59,29 +59,34 @@ set_input_delay -clock clk -min 0.0 [get_ports rst_n]
 # ------------------------------------------------------------------------------
 
 # Setup and hold of each control latch at its cdac, follower or comparator
-# pin, the worse of ss_cold and ff_hot (interface benches, schematic), in ns.
-# They are taken behind the channel's boundary buffer and against the macro's
-# buffered clock, and both buffers are left out here.
-# Latches open while clk is high close at the falling edge, those open while
-# clk is low at the rising edge.
-#        port      setup   hold   closing edge
+# pin at ss_cold and ff_hot (interface benches, schematic), in ns. They are
+# taken behind the channel's boundary buffer and against the macro's buffered
+# clock, and both buffers are left out here. Latches open while clk is high
+# close at the falling edge, those open while clk is low at the rising edge.
+#        port      setup            hold             closing edge
+#                  ss_cold ff_hot   ss_cold ff_hot
 set control_latches {
-    en_r       0.242   0.008  rise
-    sel_a      0.305   0.038  rise
-    sel_b      0.290   0.008  rise
-    en_s       0.220  -0.031  fall
-    clr_a      0.155  -0.037  fall
-    clr_b      0.155  -0.037  fall
-    en_a       0.094  -0.001  fall
-    en_b       0.094  -0.001  fall
-    ptr_a[*]  -0.072   0.301  fall
-    ptr_b[*]  -0.072   0.301  fall
+    en_r       0.242   0.092   -0.008   0.008   rise
+    sel_a      0.305   0.106    0.038   0.002   rise
+    sel_b      0.290   0.107   -0.008   0.008   rise
+    en_s       0.220   0.088   -0.112  -0.031   fall
+    clr_a      0.155   0.069   -0.088  -0.037   fall
+    clr_b      0.155   0.069   -0.088  -0.037   fall
+    en_a       0.094   0.047   -0.019  -0.001   fall
+    en_b       0.094   0.047   -0.019  -0.001   fall
+    ptr_a[*]  -0.158  -0.072    0.301   0.135   fall
+    ptr_b[*]  -0.158  -0.072    0.301   0.135   fall
 }
 
-foreach {port setup hold edge} $control_latches {
+# The hold is taken at ff_hot, the corner of the fastest logic. The pointers'
+# 0.301 ns of ss_cold, applied at the fast Liberty, put a delay cell on every
+# pointer, which then reached the macro 1.43 ns after the falling edge at the
+# slow Liberty and cost 0.29 bit of ENOB at ss_cold. At the slow Liberty the
+# pointers arrive at least 0.68 ns after that edge, well past 0.301 ns.
+foreach {port setup_slow setup_fast hold_slow hold_fast edge} $control_latches {
     set closing [expr {$edge eq "fall" ? "-clock_fall" : ""}]
-    set_output_delay -clock clk {*}$closing -max $setup [get_ports $port]
-    set_output_delay -clock clk {*}$closing -min [expr {-$hold}] [get_ports $port]
+    set_output_delay -clock clk {*}$closing -max [expr {max($setup_slow, $setup_fast)}] [get_ports $port]
+    set_output_delay -clock clk {*}$closing -min [expr {-$hold_fast}] [get_ports $port]
 }
 
 # ------------------------------------------------------------------------------
