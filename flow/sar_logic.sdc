@@ -37,8 +37,9 @@ set_load 0.005 [all_outputs]
 # ------------------------------------------------------------------------------
 
 # Counted from the falling edge that starts the evaluation: the comparator's
-# 0.9 ns and 0.5 ns for its bit latch or SR latch and the boundary gate. The
-# earliest is a large residue at ff_hot.
+# 0.9 ns and 0.5 ns for its bit latch or SR latch and the boundary gate. In
+# the channel runs the latest decision reached the logic 1.39 ns after that
+# edge at ss_cold, and the earliest 0.41 ns after it at ff_hot.
 set decision_max 1.4
 set decision_min 0.3
 
