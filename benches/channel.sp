@@ -66,11 +66,11 @@ cdvalid dvalid 0 20f
 
 * Every bridge and d_cosim delay is set here, because XSPICE defaults to 1 ns.
 * The logic's delay is the routed logic's longest clock-pin-to-port delay of
-* a control port (clr_a at every corner, make flow-delays), from the flow's
+* a control port (sel_b at every corner, make flow-delays), from the flow's
 * STA with parasitics and the 5% derate: slow Liberty at the ss corners,
 * typical at tt and fast at ff_hot, keyed on the supply, which differs for
 * each process here.
-.param logic_delay = {vdd < 1.14 ? 0.811n : (vdd < 1.26 ? 0.519n : 0.349n)}
+.param logic_delay = {vdd < 1.14 ? 0.800n : (vdd < 1.26 ? 0.509n : 0.342n)}
 
 alogic_in [clk reset_source
 + bits_a6 bits_a5 bits_a4 bits_a3 bits_a2 bits_a1
