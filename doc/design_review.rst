@@ -77,15 +77,22 @@ The findings are listed in the table below with their severity and fix.
      - vref_a and vref_b are separate nets, each with its own cap_cmim
        decoupling behind a triode MOS from the vref pin.
      - The channel bench prints the worst vref error at the comparator edges of
-       both sub-SARs (vref_error_mv). The long ramp run for code density is not
-       built yet.
+       both sub-SARs (vref_error_mv), missed at every corner and listed.
+       ``make model-linearity`` runs a 32,768-point ramp on the model, with
+       DNL and INL under 0.04 LSB and the code density within 0.03 LSB
+       around plus and minus 3/4 of full scale, but the model has no
+       reference droop, so it cannot show this fault.
    * - R5
      - The agreement row compared a model carrying 0.3 LSB rms of noise with
        silent transistors, which alone costs 0.44 to 0.53 bit.
      - high
      - enob_gap_bits is computed with the model's noise off, and the gap with
        noise is printed as a note.
-     - Not covered yet: the model and the agreement bench are not built.
+     - The agreement bench (model_agreement): 0.253 bit with the model's
+       noise off, 0.140 bit with it on, at tt (``signoff sim
+       signoff/channel.toml agreement --corner tt``). The model's own tests
+       (tests/model.test) show that 0.3 LSB rms of noise costs 0.50 to
+       0.55 bit, against 0.53 bit from 10 log10(1 + 12 x 0.09) / 6.02.
    * - R6
      - Over three fixed seeds at every corner, 2.5 mV of comparator sigma gives
        a 6% risk that the A-B offset difference takes the model SNDR under
@@ -93,20 +100,26 @@ The findings are listed in the table below with their severity and fix.
      - medium
      - The comparator's offset sigma target is 2.0 mV, and the larger input
        pair's capacitance is counted in k.
-     - The offset bench (comparator_offset, 50 samples): 3.38 mV at tt
-       (``signoff run``, schematic), inside the 4.0 mV row but above the
-       2.0 mV target, so the risk stands until the model shows the A-B
-       difference. ``make offset-yield`` runs 300 samples. The model's
-       known-answer test is not built yet.
+     - The offset bench (comparator_offset, 50 samples): 3.16 mV at tt
+       (``.ci/run``, schematic), inside the 4.0 mV row but above the 2.0 mV
+       target. The model bench (model_sndr, three samples at every corner)
+       prints the A-B difference: at ff_hot sample 2 it is 11.3 mV and the
+       SNDR 33.0 dB, so the risk is met and the row is listed. ``make
+       model-yield`` passes 289 of 300 drawn offset pairs at tt (sigma
+       3.16 mV, Gaussian draws on the model, not transistor samples). ``make
+       offset-yield`` (300 transistor samples) was not run. The known-answer
+       test of 37.0 dB is in tests/spectrum.test.
    * - R7
      - The clock alone of 40 flip-flops at 500 MHz is 0.95 mW at typical, so
        the logic was under-budgeted, and a synthesised netlist reads about
        0.33 mW low.
      - low
      - The logic is budgeted at 1.2 mW.
-     - The channel bench adds OpenSTA's report_power on the synthesised netlist
-       with the run's activity. It lacks the clock tree until the routed flow
-       exists, so it reads low.
+     - The channel bench adds report_power on the routed database at the
+       typical Liberty, with its clock tree, parasitics and the run's
+       activity. The logic reads 1.35 mW at tt, 0.44 mW of it the clock
+       network, against 0.98 mW from the synthesised netlist, so it is over
+       its 1.2 mW budget (design notes, note 20).
    * - C1
      - At the slow corner, phi_s taken from the logic through its clock tree,
        buffer and delay cell opens the top-plate switch near 3.45 ns, after
@@ -143,8 +156,10 @@ The findings are listed in the table below with their severity and fix.
        disabled. Neither read shares an edge with the clear.
      - The channel bench: before the fix, the last bit read 0 in nearly every
        code at ss_cold and ss_hot (schematic); after it, ss_hot rose from
-       5.64 to 6.32 bit. The hold timing of the reads waits for the flow,
-       which is not built yet.
+       5.64 to 6.32 bit. The flow's SDC times the reads as input delays of
+       0.3 to 1.4 ns from the falling edge, with a multicycle of 2 on the
+       held decisions, and the flow bench meets setup and hold at the slow
+       and fast Liberty.
    * - C4
      - A comparator whose SR latch sets the bit latches still holds the last
        decision when the pointer moves, so the next bit's latch is set before
@@ -155,8 +170,9 @@ The findings are listed in the table below with their severity and fix.
        can move. The SR latch only holds the last decision for the read.
      - The comparator bench prints clear_ns, the time from the rising clock
        edge to the decision output falling, and fails a decision that is not
-       cleared. ``make loop`` at ss_hot and ss_cold. The minimum delay on
-       the pointers waits for the flow's SDC, which is not built yet.
+       cleared. ``make loop`` at ss_hot and ss_cold. The flow's SDC gives
+       the pointers a hold of 0.135 ns at ff_hot (interface bench), met by
+       the flow bench at the fast Liberty.
    * - R8
      - At ss_cold and the common mode that occurs there, the comparator
        decided 3 mV in 0.836 ns, and the wiring of a common-centroid layout
@@ -178,11 +194,16 @@ The findings are listed in the table below with their severity and fix.
      - high
      - Every control passes an own latch inside the leaf cell that uses it,
        clocked from the macro's clk, so the logic has a whole period to reach
-       it. The channel bench takes a logic delay of 1.0 ns at the slow
-       corners, 0.5 ns at tt and 0.3 ns at ff_hot.
-     - The channel bench at every corner with those delays, and the interface
-       bench (setup and hold of the control latches at ss_cold and ff_hot).
-       The slack rows wait for the routed flow, which is not built yet.
+       it. The channel bench takes the routed logic's longest
+       clock-pin-to-port delay of a control port (0.800, 0.509 and 0.342 ns
+       at the slow, typical and fast Liberty, ``make flow-delays``).
+     - The flow bench (logic_setup_slack, logic_hold_slack,
+       logic_route_violations): the logic routed through the stock flow with
+       an SDC whose output delays are the control latches' setup and hold
+       from the interface benches, 0.230 and 0.469 ns of setup slack and
+       0.209 and 0.060 ns of hold slack at the slow and fast Liberty, and no
+       route violation (``signoff sim signoff/channel.toml flow``). The
+       channel bench at every corner with the routed delays.
    * - R10
      - The comparator bench judged every corner at 0.45 V of common mode,
        which the follower never holds at ss_cold, and never tried above it at
@@ -233,7 +254,8 @@ The findings are listed in the table below with their severity and fix.
      - The budget starts from the measured 1.10 mW of the analog core, the
        latches are own small latches, and the logic's share comes from the
        routed database once the flow is built.
-     - channel_power at tt (the logic's share is still OpenSTA on the
-       synthesised netlist, without a clock tree). The row is missed at
-       3.13 mW, with 2.14 mW of analog power (design notes, note 20), and is
-       listed in signoff/pending.
+     - channel_power at tt, with the logic's share from the routed database.
+       The row is missed at 3.50 mW, 2.15 mW analog and 1.35 mW logic, and
+       is listed in signoff/pending. Two attempts at the analog part saved
+       0.02 and 0.16 mW, and the second broke an operating point, so neither
+       is in the design (design notes, note 20).
