@@ -67,8 +67,9 @@ Two commands cover normal use.
 
 | command | what it does |
 |---|---|
-| `make channel` | builds the netlists, the co-simulation library and the synthesised logic, then runs the whole channel at typical and prints ENOB, SNDR, SFDR and power (`CORNER=ss_cold` for another corner) |
-| `make check` | everything CI runs before sign-off: Verilator lint, netlists, layouts, co-simulation library, synthesis and the Tcl tests |
+| `make channel` | builds the netlists, the co-simulation library, the synthesised and the routed logic, then runs the whole channel at typical and prints ENOB, SNDR, SFDR and power (`CORNER=ss_cold` for another corner) |
+| `make check` | everything CI runs before sign-off: Verilator lint, netlists, layouts, co-simulation library, synthesis, the logic through the stock OpenROAD flow (`make flow`) and the Tcl tests |
+| `make logic`, `make reset` | the logic's self-checking bench around the model, and its Icarus reset test |
 
 The runs below are too long for CI or feed other documents, so they are make targets whose results are recorded in `doc/design_notes.rst`.
 
@@ -78,7 +79,13 @@ The runs below are too long for CI or feed other documents, so they are make tar
 | `make interface` | setup and hold of the control latches at ss_cold and ff_hot, and the cdac's default pulse and pointer margin at every corner |
 | `make offset-yield` | 300 offset samples, and the share of A-B pairs within 8.2 mV |
 | `make crossed` | each block's shortest bench at the crossings of the supply, temperature, process and passive corners |
+| `make flow-delays` | the routed logic's clock-pin-to-port delays at the slow, typical and fast Liberty, which the channel bench takes as its logic delay |
+| `make model-linearity` | a 32,768-point ramp on the model: DNL, INL and the code density around plus and minus 3/4 of full scale (`CORNER=tt` by default) |
+| `make model-sweep` | the model's SNDR against input frequency at every corner, in `build/model/sweep.csv` |
+| `make model-yield` | model_sndr over 300 drawn offset pairs of both comparators |
+| `make channel-skew` | the channel with A's top-plate opening 30 ps late, for the bin-1 spur |
 | `make pictures` | the layout pictures in `doc/images/` |
+| `make curves` | the datasheet's curves in `doc/images/`: the channel's spectrum at tt, the comparator's delay against input and the model's SNDR against frequency; it installs matplotlib into `build/plotenv` |
 
 `.ci/run` installs its packages, runs `make check` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails unless every configuration ends SIGNOFF PASS or SIGNOFF OPEN. On a clean clone with nothing else running, `.ci/run` took 54 minutes on 8 cores (3,266 s, 371 CPU-minutes), against the 30 minutes aimed at. The channel's four extracted runs take 10 to 12 minutes each on one thread, and the follower and comparator benches, the 50 offset samples, the phases and sub-SAR benches follow on the remaining cores.
 
@@ -92,7 +99,10 @@ The project needs the tools below on the path, with the process kit in `$PDK_ROO
 | ngspice 45 | transistor-level benches, with d_cosim and `vlnggen` for the logic |
 | xschem | netlists of the leaf cells |
 | Verilator | lint and the co-simulated logic |
-| Yosys, OpenSTA | synthesis of the logic and its power |
+| Yosys, OpenSTA | synthesis of the logic |
+| OpenROAD and its flow (`$FLOW_HOME`) | the logic through the kit's stock flow, its slack and its power from the routed database |
+| Icarus Verilog 13 | the real-number model, the logic's bench and its reset test |
+| Python 3 with matplotlib | the datasheet's curves only (`make curves` installs matplotlib from the package registry into `build/plotenv`); CI does not use it |
 | Magic | layout of the follower and the comparator, drawn by one Tcl script each with the kit's device generators |
 | KLayout, Netgen | DRC and LVS inside `signoff`, and the pictures of the layouts (`make pictures`) |
 | tclsh 8.6, tcllib | measurement scripts and their tests |
@@ -108,11 +118,13 @@ The sources are arranged as follows.
 | `layout/` | Magic scripts of the drawn cells: follower, comparator |
 | `spice/` | levels above the leaf cells: subsar, channel |
 | `rtl/` | sar_logic and its co-simulation wrapper |
+| `model/` | the real-number model of the channel's analog macro, its bench and the long model runs |
+| `flow/` | the stock OpenROAD flow's settings and the logic's SDC |
 | `benches/` | ngspice decks and their Tcl post scripts |
 | `scripts/` | Tcl measurement library, synthesis and power scripts |
 | `tests/` | Tcl tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | configurations (channel, and the drawn follower and comparator), the copy of the locked limits, the pending list, and the crossed-corner sweep in `signoff/sweeps/` |
-| `doc/` | design review, design notes, pictures of the layouts |
+| `doc/` | datasheet, design review, design notes, pictures and curves |
 
 ## 5. Ports
 
@@ -124,5 +136,5 @@ The channel's ports are listed below.
 | vref | in | DAC reference, 0.47 V through 10 ohm |
 | clk | in | 500 MHz bit clock, 50% duty |
 | rst_n | in | active-low reset of the logic |
-| dout[6:0], dvalid | out | offset-binary code and its strobe, 125 MS/s; dout is whole while dvalid is high (2 ns of every 8), and bits 6 to 1 move 3 ns after dvalid falls |
+| dout[6:0], dvalid | out | offset-binary code and its strobe, 125 MS/s; dout is whole while dvalid is high (2 ns of every 8), and bits 6 to 1 move 3 ns after dvalid falls; after reset dvalid first rises at the 14th rising clk edge, with B's first whole conversion |
 | vdd, vss | supply | 1.08 to 1.32 V |
