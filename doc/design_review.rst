@@ -88,9 +88,8 @@ The findings are listed in the table below with their severity and fix.
      - high
      - enob_gap_bits is computed with the model's noise off, and the gap with
        noise is printed as a note.
-     - The agreement bench (model_agreement): 0.253 bit with the model's
-       noise off, 0.140 bit with it on, at tt (``signoff sim
-       signoff/channel.toml agreement --corner tt``). The model's own tests
+     - The agreement bench (model_agreement): 0.106 bit with the model's
+       noise off, -0.007 bit with it on, at tt (``.ci/run``). The model's own tests
        (tests/model.test) show that 0.3 LSB rms of noise costs 0.50 to
        0.55 bit, against 0.53 bit from 10 log10(1 + 12 x 0.09) / 6.02.
    * - R6
@@ -117,9 +116,9 @@ The findings are listed in the table below with their severity and fix.
      - The logic is budgeted at 1.2 mW.
      - The channel bench adds report_power on the routed database at the
        typical Liberty, with its clock tree, parasitics and the run's
-       activity. The logic reads 1.35 mW at tt, 0.44 mW of it the clock
-       network, against 0.98 mW from the synthesised netlist, so it is over
-       its 1.2 mW budget (design notes, note 20).
+       activity. The logic reads 1.43 mW at tt (``.ci/run``), about 0.44 mW
+       of it the clock network, against 0.98 mW from the synthesised netlist,
+       so it is over its 1.2 mW budget (design notes, note 20).
    * - C1
      - At the slow corner, phi_s taken from the logic through its clock tree,
        buffer and delay cell opens the top-plate switch near 3.45 ns, after
@@ -200,9 +199,9 @@ The findings are listed in the table below with their severity and fix.
      - The flow bench (logic_setup_slack, logic_hold_slack,
        logic_route_violations): the logic routed through the stock flow with
        an SDC whose output delays are the control latches' setup and hold
-       from the interface benches, 0.230 and 0.469 ns of setup slack and
-       0.209 and 0.060 ns of hold slack at the slow and fast Liberty, and no
-       route violation (``signoff sim signoff/channel.toml flow``). The
+       from the interface benches, 0.230 and 0.468 ns of setup slack and
+       0.230 and 0.073 ns of hold slack at the slow and fast Liberty, and no
+       route violation (``.ci/run``). The
        channel bench at every corner with the routed delays.
    * - R10
      - The comparator bench judged every corner at 0.45 V of common mode,
@@ -255,7 +254,7 @@ The findings are listed in the table below with their severity and fix.
        latches are own small latches, and the logic's share comes from the
        routed database once the flow is built.
      - channel_power at tt, with the logic's share from the routed database.
-       The row is missed at 3.50 mW, 2.15 mW analog and 1.35 mW logic, and
+       The row is missed at 3.58 mW, 2.15 mW analog and 1.43 mW logic, and
        is listed in signoff/pending. Two attempts at the analog part saved
        0.02 and 0.16 mW, and the second broke an operating point, so neither
        is in the design (design notes, note 20).
