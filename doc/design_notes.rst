@@ -907,3 +907,18 @@ missed at ss_cold by the design (the channel's own SNDR is under 34 dB
 there) and further by the model. At ff_hot sample 2 comparator B's offset is
 9.1 mV against 3.5 mV at tt with the same draw, so the A-B difference of
 11.3 mV takes that sample to 33.0 dB (design review R6).
+
+26. CI time with the model, the flow and the faults
+===================================================
+
+``.ci/run`` on a clean clone of 7b83eb7, with nothing else running, passed in
+5,387 s (90 minutes, 501 CPU-minutes) on 8 cores, against 54 minutes before
+the model, the flow and the new faults. The channel configuration's benches
+took 3,743 s and its three planted faults 1,448 s, of which most is the
+switch-width fault, which reruns the channel at all four corners about two
+at a time. The model bench adds twelve runs of 3.5 to 4.3 minutes, the
+agreement bench a channel run at tt beside its block runs, and the flow about
+1.5 minutes on two threads in ``make all`` and again in its bench. The CI
+time is three times the 30 minutes aimed at. Aiming the switch-width fault at
+the model bench instead would cost as much, and the channel and follower
+benches at every corner set the floor.

@@ -88,7 +88,7 @@ The runs below are too long for CI or feed other documents, so they are make tar
 | `make pictures` | the layout pictures in `doc/images/` |
 | `make curves` | the datasheet's curves in `doc/images/`: the channel's spectrum at tt, the comparator's delay against input and the model's SNDR against frequency; it installs matplotlib into `build/plotenv` |
 
-`.ci/run` installs its packages, runs `make check` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails unless every configuration ends SIGNOFF PASS or SIGNOFF OPEN. On a clean clone with nothing else running, `.ci/run` took 54 minutes on 8 cores (3,266 s, 371 CPU-minutes), against the 30 minutes aimed at. The channel's four extracted runs take 10 to 12 minutes each on one thread, and the follower and comparator benches, the 50 offset samples, the phases and sub-SAR benches follow on the remaining cores.
+`.ci/run` installs its packages, runs `make check` and then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. It fails unless every configuration ends SIGNOFF PASS or SIGNOFF OPEN. On a clean clone with nothing else running, `.ci/run` took 90 minutes on 8 cores (5,387 s, 501 CPU-minutes), three times the 30 minutes aimed at (design notes, note 26). The channel's four extracted runs take 11 to 14 minutes each on one thread, and the model bench's twelve runs, the agreement bench, the follower and comparator benches, the 50 offset samples and the planted faults, one of which reruns the channel at every corner, follow on the remaining cores.
 
 ## 3. Tools
 
