@@ -153,8 +153,8 @@ rst_n                                  asynchronous, released away from both
 ==========
 
 The rows of the specification are listed below with their limits and the
-figures of ``.ci/run`` on a clean clone (the run of 2026-12-21, commit 7b83eb7), which runs ``signoff run
-signoff/channel.toml``. "Extracted" means the drawn follower extracted, with
+figures of ``.ci/run`` on a clean clone (2026-12-21, commit 7b83eb7), which
+runs ``signoff run signoff/channel.toml``. "Extracted" means the drawn follower extracted, with
 the comparator and the cdac on their schematics with estimated wire loads,
 because the drawn comparator decides too late at the slow corners
 (section 7). Rows that are not met stand in signoff/pending with their best
@@ -360,7 +360,7 @@ decision times, the follower's gain, offset, settling and memory into both
 cdacs, and the comparator's input-referred noise, which is an estimate from
 .noise, because ngspice has no periodic noise analysis. The parameters of
 the model runs above are listed below for mismatch sample 1 of each
-corner (``signoff sim signoff/channel.toml model --corner C``).
+corner (``.ci/run``, model bench).
 
 ======================================  ========  ========  ========  ========
 Parameter (sample 1)                    tt        ss_cold   ss_hot    ff_hot
@@ -428,8 +428,8 @@ follower, and the comparator's schematic with its wire loads.
 
 The channel is compared below with published converters on the figure of
 merit P / (2^ENOB x fs). The channel's figures are those of section 4 at tt
-(``.ci/run``, extracted follower), and the published ones are taken as printed by their authors.
-One channel of the 65 nm dynamic-follower design spends 4.5 mW at
+(``.ci/run``, extracted follower), and the published ones are taken as
+printed by their authors. One channel of the 65 nm dynamic-follower design spends 4.5 mW at
 187.5 MS/s, which gives about 305 fJ/step at its 6.3 bit.
 
 ==============================================  =======  =========  =====  =====  =========
@@ -449,7 +449,8 @@ Symposium 2007), S. M. Louwsma et al. (VLSI Symposium 2007) and S.-W. M. Chen
 and R. W. Brodersen (ISSCC 2006).
 
 The logic is 1.43 mW, or 40 %, of the channel's power, because every register
-clocks at the 500 MHz bit rate. 253OMNOTE
+clocks at the 500 MHz bit rate. The asynchronous SAR reaches its 5.3 bit at
+300 MS/s, and its figure of merit is given as printed.
 
 7. Speed limits of the sg13_lv devices
 ======================================
@@ -477,9 +478,8 @@ delay at 0.1 mV (ns)                        0.515   0.999    0.877   0.344
 bit loop to 1.5 mV (ns)                     1.64    1.72     1.76    1.61
 ==========================================  ======  =======  ======  ======
 
-At ss_cold half of the low phase passes before regeneration starts, because
-the tail opens, the common mode of the input pair's drains falls and the
-latch's NMOS pair only then turns on. With 76 ps of time constant the rest of
+At ss_cold half of the low phase passes before the input matters at all,
+because even 100 mV takes 0.50 ns to decide. With 76 ps of time constant the rest of
 the low phase resolves about 0.1 mV, and the comparator bench's 0.5 mV case
 at the corner's own common mode decides 0.93 ns after the edge. A residue
 smaller than that is stored as a default decision, which costs at most one
@@ -502,7 +502,7 @@ opens. The model bench's follower run measures the time its output takes from
 0.82, 0.91 and 0.34 ns after the sampling edge (mismatch sample 1 of each
 corner). At ss_cold the differential output is still up to 25.9 mV from its
 settled value when the switch starts to open (follower bench, extracted),
-which sets the THD there, and the plates keep 5 to 17 % of the previous
+where THD reads -44.9 dBc, and the plates keep up to 17 % of the previous
 sample at the slow corners because they are not emptied in reset.
 
 A faster channel would therefore need a faster comparator at ss_cold before
