@@ -45,7 +45,8 @@ The findings are listed in the table below with their severity and fix.
      - ``make loop`` (one-bit loop at ss_hot and ss_cold, residues of plus and
        minus 3 mV and 30 mV): the right bit is stored in all four cases at
        both corners (schematic). The channel bench at ss_hot. The flow's
-       slack rows are not built yet.
+       slack rows time the read with the comparator's 0.9 ns plus 0.5 ns of
+       latch as an input delay and are met (``.ci/run``).
    * - R2
      - At tt, a full-scale tone near its zero crossing: with the sinks off at
        the sample edge, sel_a/sel_b set the sampling instant, and 30 ps of skew
@@ -130,8 +131,9 @@ The findings are listed in the table below with their severity and fix.
        follows the clock pin and not the logic's delays.
      - The follower bench prints top_open_ns, the time from the sampling edge
        to the opening of the top-plate switch, held to 0.9 ns at every corner
-       by a row of the project's configuration. The SDC constraint on the
-       enables and sel_a/sel_b waits for the flow, which is not built yet.
+       by a row of the project's configuration. The SDC gives the enables
+       and sel_a/sel_b output delays from their latches' setup and hold, met
+       by the flow bench at the slow and fast Liberty (``.ci/run``).
    * - C2
      - A residue too small for the comparator to resolve before clk rises sets
        no bit latch, so the bit reads 0 while its capacitor stays unswitched,
