@@ -708,8 +708,10 @@ schematics).
   6.76 bit at tt, ss_cold, ss_hot and ff_hot, the sub-SAR bench at ss_cold
   counted no bit error, and the default pulse did not move. But the phases
   bench's operating point then failed at tt, with or without nodesets on
-  the new precharge and stack nodes, and so did the comparator bench's at
-  ss_cold until the new nodes were given nodesets. The change is kept on
+  the new precharge, stack and mid nodes, while the same bench with the
+  cdac as it was converged at tt in the same working copy, and the
+  comparator bench's failed at ss_cold until the new nodes were given
+  nodesets. The change is kept on
   the branch power and is not in the design.
 
 Neither attempt comes near the row. The drawn follower's wiring alone takes
