@@ -690,7 +690,7 @@ two followers carry 124 uA, and the follower's phase drivers and bootstraps
 most of the rest of its schematic's 378 uA. The 12 stack precharge devices
 of each cdac drew 73 uA, far more than their 0.3 to 1 um suggests.
 
-Two attempts were simulated, each with ``signoff sim signoff/channel.toml
+Three attempts were simulated, each with ``signoff sim signoff/channel.toml
 BENCH --corner C`` (drawn follower extracted, the other blocks on their
 schematics).
 
@@ -713,8 +713,15 @@ schematics).
   comparator bench's failed at ss_cold until the new nodes were given
   nodesets. The change is kept on
   the branch power and is not in the design.
+* The PMOS of the inverter that drives each comparator's 40 um clocked tail
+  was halved from 8 to 4 um, since it only turns the tail off when clk
+  rises. Analog power at tt read 2.145 mW against 2.147 mW in ``.ci/run``
+  (6.67 bit), because the tail's own gate, not its driver, takes the charge.
+  The comparator bench at ss_cold decided 3 mV in 0.786 to 0.796 ns, as
+  before. Not kept. This run was made after the last CI run, on a copy of
+  the repository.
 
-Neither attempt comes near the row. The drawn follower's wiring alone takes
+None of the three attempts comes near the row. The drawn follower's wiring alone takes
 about 0.25 mA more than its schematic, and the logic with its clock tree
 reads about as much as the whole analog budget, so the 2.5 mW needs a
 redrawn follower and a logic with fewer registers on the 500 MHz clock.

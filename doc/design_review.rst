@@ -257,6 +257,6 @@ The findings are listed in the table below with their severity and fix.
        routed database once the flow is built.
      - channel_power at tt, with the logic's share from the routed database.
        The row is missed at 3.58 mW, 2.15 mW analog and 1.43 mW logic, and
-       is listed in signoff/pending. Two attempts at the analog part saved
-       0.02 and 0.16 mW, and the second broke an operating point, so neither
-       is in the design (design notes, note 20).
+       is listed in signoff/pending. Three attempts at the analog part saved
+       0.02 mW, 0.16 mW and 2 uW, and the second broke an operating point,
+       so none is in the design (design notes, note 20).
