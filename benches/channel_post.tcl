@@ -32,7 +32,7 @@ puts [format "sfdr_db = %.3f" [dict get $figures sfdr_db]]
 puts [format "amplitude_lsb = %.2f" [dict get $figures signal]]
 
 # Interleaving image of A against B, fs/2 - fin
-puts [format "bin1_spur_dbc = %.2f" [spectrum::image_dbc $codes 15]]
+puts [format "bin1_spur_dbc = %.2f" [dict get $figures image_dbc]]
 
 # ------------------------------------------------------------------------------
 # Power: analog from the deck, logic from the routed database

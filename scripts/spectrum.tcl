@@ -3,7 +3,7 @@
 # ==============================================================================
 
 namespace eval spectrum {
-    namespace export read_samples powers analyse image_dbc
+    namespace export read_samples powers analyse
 }
 
 # ------------------------------------------------------------------------------
@@ -92,7 +92,8 @@ proc spectrum::alias {harmonic signal_bin count} {
 # ------------------------------------------------------------------------------
 
 # THD sums harmonics 2 to 9 where they fold onto distinct bins other than DC
-# and the tone itself.
+# and the tone itself. Two sub-ADCs in turn put their gain and timing mismatch
+# at fs/2 - fin, bin count/2 - k for a tone in bin k, which image_dbc gives.
 proc spectrum::analyse {samples signal_bin} {
     set count [llength $samples]
     set half [expr {$count / 2}]
@@ -132,27 +133,7 @@ proc spectrum::analyse {samples signal_bin} {
     set sfdr [expr {10.0 * log10($signal / max($spur, $floor))}]
     set thd  [expr {10.0 * log10(max($harmonics, $floor) / $signal)}]
     set enob [expr {($sndr - 1.76) / 6.02}]
+    set image [expr {10.0 * log10(max([lindex $power [expr {$half - $signal_bin}]], $floor) / $signal)}]
     return [dict create sndr_db $sndr sfdr_db $sfdr thd_dbc $thd enob_bits $enob \
-                signal [expr {sqrt(2.0 * $signal)}]]
-}
-
-# ------------------------------------------------------------------------------
-# Interleaving image
-# ------------------------------------------------------------------------------
-
-# Two sub-ADCs in turn put their gain and timing mismatch at fs/2 - fin,
-# which is bin count/2 - k for a tone in bin k.
-proc spectrum::image_dbc {samples signal_bin} {
-    set count [llength $samples]
-    set half [expr {$count / 2}]
-    if {$signal_bin < 1 || $signal_bin >= $half} {
-        error "signal bin $signal_bin outside 1 .. [expr {$half - 1}]"
-    }
-    set power [powers $samples]
-    set signal [lindex $power $signal_bin]
-    if {$signal <= 1e-12 * [tcl::mathop::+ {*}$power] || $signal == 0.0} {
-        error "no signal in bin $signal_bin"
-    }
-    set image [lindex $power [expr {$half - $signal_bin}]]
-    return [expr {10.0 * log10(max($image, $signal * 1e-30) / $signal)}]
+                image_dbc $image signal [expr {sqrt(2.0 * $signal)}]]
 }

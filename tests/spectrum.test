@@ -81,11 +81,11 @@ test folded-harmonic {harmonic 2 of bin 15 in 32 points folds to bin 2} -body {
 
 test image-level {a 0.01 image of bin 15 in bin 1 reads -40 dBc} -body {
     set record [add [tone 32 15 1.0] [add [tone 32 1 0.01 0.4] [tone 32 5 0.05]]]
-    near [spectrum::image_dbc $record 15] -40.0 0.01
+    near [dict get [spectrum::analyse $record 15] image_dbc] -40.0 0.01
 } -result 1
 
 test image-bin {the image of bin 13 in 32 points is bin 3} -body {
-    near [spectrum::image_dbc [add [tone 32 13 0.5] [tone 32 3 0.005]] 13] -40.0 0.01
+    near [dict get [spectrum::analyse [add [tone 32 13 0.5] [tone 32 3 0.005]] 13] image_dbc] -40.0 0.01
 } -result 1
 
 # ------------------------------------------------------------------------------
@@ -125,11 +125,11 @@ test empty-tone {no power in the signal bin is an error} -body {
 } -returnCodes error -result {no signal in bin 15}
 
 test image-no-signal {an image with no tone to refer to is an error} -body {
-    spectrum::image_dbc [tone 32 1 0.01] 15
+    spectrum::analyse [tone 32 1 0.01] 15
 } -returnCodes error -result {no signal in bin 15}
 
 test image-no-record {an empty record gives no image level} -body {
-    spectrum::image_dbc {} 15
+    spectrum::analyse {} 15
 } -returnCodes error -match glob -result {signal bin 15 outside*}
 
 cleanupTests
