@@ -99,10 +99,7 @@ proc compare {folder started} {
     }
     model::write_parameters $silent $quiet $sources
 
-    puts "note: comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis"
-    dict for {name value} $parameters {
-        puts [format "param_%s = %.6g" $name $value]
-    }
+    model::print_parameters $parameters
 
     set program [model::compile $folder]
     set frequency [expr {$sample_rate * $record_cycles / $record_points}]

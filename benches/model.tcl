@@ -28,10 +28,7 @@ proc main {} {
     set parameter_file [file join $folder model.params]
     model::write_parameters $parameter_file $parameters $sources
 
-    puts "note: comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis"
-    dict for {name value} $parameters {
-        puts [format "param_%s = %.6g" $name $value]
-    }
+    model::print_parameters $parameters
 
     set program [model::compile $folder]
     set frequency [expr {$sample_rate * $record_cycles / $record_points}]

@@ -82,6 +82,15 @@ proc model::write_parameters {path parameters sources} {
     close $channel
 }
 
+# Every parameter as a figure of the bench, with the noise labelled as an
+# estimate
+proc model::print_parameters {parameters} {
+    puts "note: comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis"
+    dict for {name value} $parameters {
+        puts [format "param_%s = %.6g" $name $value]
+    }
+}
+
 # Reads a parameter file as the model does: every name once, each a number
 proc model::read_parameters {path} {
     variable names
