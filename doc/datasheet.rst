@@ -157,8 +157,8 @@ figures of ``.ci/run`` on a clean clone (2026-12-21, commit 7b83eb7), which
 runs ``signoff run signoff/channel.toml``. "Extracted" means the drawn follower extracted, with
 the comparator and the cdac on their schematics with estimated wire loads,
 because the drawn comparator decides too late at the slow corners
-(section 7). Rows that are not met stand in signoff/pending with their best
-figures.
+(section 7). The specification's extracted rows therefore stay open. Rows
+that are not met stand in signoff/pending with their best figures.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +187,9 @@ figures.
      - 5.51
      - 6.64
      - extracted, channel
-     - met
+     - missed at ss_cold and ss_hot with the drawn comparator extracted
+       (3.83 and 4.84 bit, channel bench with the comparator's layout
+       key); met with the comparator's schematic
    * - enob_stretch
      - >= 5.8 bit at tt, stretch
      - 6.82
@@ -211,7 +213,8 @@ figures.
      - -50.2
      - -59.1
      - extracted, follower
-     - missed at ss_cold
+     - missed at ss_cold in the follower bench, and failing at ss_hot in
+       the whole channel; the follower bench's figures hold for idle DACs
    * - comparator_delay
      - <= 0.9 ns at 3 mV
      - 0.426
@@ -228,7 +231,8 @@ figures.
      -
      -
      - schematic with wire loads, offset
-     - met on the schematic
+     - met on the schematic at 0.3 V common mode; the drawn comparator,
+       extracted, fails it at 0.2 V and below, where bits 5 to 0 are decided
    * - model_sndr
      - >= 34 dB, 3 samples
      - 38.5 to 41.1 dB

@@ -931,3 +931,32 @@ agreement bench a channel run at tt beside its block runs, and the flow about
 time is three times the 30 minutes aimed at. Aiming the switch-width fault at
 the model bench instead would cost as much, and the channel and follower
 benches at every corner set the floor.
+
+27. Results read from benches narrower than their rows
+======================================================
+
+The results tables of the README and the datasheet gave three rows as met,
+or as missed at ss_cold alone, from benches that run a narrower case than
+the row asks for.
+
+* enob_corners was read from the channel runs, which simulate the
+  comparator's schematic, while the row asks for the extracted core. With
+  the drawn comparator extracted as well, the channel misses it at ss_cold
+  and ss_hot (extracted-channel in signoff/pending).
+* comparator_offset was read from the offset bench, which runs the
+  schematic at 0.3 V of common mode only. With top-plate sampling and
+  monotonic switching the top plates fall with each switched step, so bits
+  5 to 0 are decided at lower common modes, and there the drawn comparator,
+  extracted, fails the row. Its offset at low common mode depends on the
+  balance of its latch wiring (note 13).
+* follower_thd was read from the follower bench, whose two cdacs stay
+  cleared with their clk pins at vdd and carry no comparators. In the whole
+  channel at ss_hot the top plates are not grounded in reset either, the
+  cdacs' clear kicks them at the start of track, and the held output fails
+  the row.
+
+These failing cases were found in runs outside the project's benches, so no
+figure of them is given here, and no bench of the project runs them yet.
+The status column of each row now names the case that its figures hold for,
+and the three rows stay open in signoff/pending under extracted-channel,
+layout-comparator, reset-ground and channel:spec:follower_thd.

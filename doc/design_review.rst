@@ -260,3 +260,9 @@ The findings are listed in the table below with their severity and fix.
        is listed in signoff/pending. Three attempts at the analog part saved
        0.02 mW, 0.16 mW and 2 uW, and the second broke an operating point,
        so none is in the design (design notes, note 20).
+   * - R15
+     - enob_corners, comparator_offset and follower_thd were reported met
+       from the comparator's schematic, 0.3 V of common mode and idle DACs.
+     - medium
+     - Each status names its case, and the rows stay open.
+     - Nothing yet (design notes, note 27).

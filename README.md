@@ -23,17 +23,17 @@ biela-track is one channel of a time-interleaved SAR ADC on IHP SG13G2. It resol
 
 The tables below hold the specification's rows with the best figure found so far. Each figure names the run that made it and whether it comes from the schematic, the extracted layout or the model. Rows that are not met stand in `signoff/pending`, with the cells not finished yet. The datasheet, `doc/datasheet.rst`, gives the same figures with the main curves.
 
-The follower is drawn (`layout/follower.tcl`), and every channel bench simulates its extracted netlist. The comparator is drawn too (`layout/comparator.tcl`), but the drawn comparator decides nothing within the low phase at ss_cold and ss_hot, so the channel still simulates the comparator's schematic with its estimated wire loads. The cdac stays a schematic with its wire loads. "Extracted" below therefore means the extracted follower with the schematic comparator and cdac. The figures come from `signoff run signoff/channel.toml` in `.ci/run` on a clean clone (2026-12-21, commit 7b83eb7).
+The follower is drawn (`layout/follower.tcl`), and every channel bench simulates its extracted netlist. The comparator is drawn too (`layout/comparator.tcl`), but the drawn comparator decides nothing within the low phase at ss_cold and ss_hot, so the channel still simulates the comparator's schematic with its estimated wire loads. The cdac stays a schematic with its wire loads. "Extracted" below therefore means the extracted follower with the schematic comparator and cdac, and the specification's extracted rows stay open. The figures come from `signoff run signoff/channel.toml` in `.ci/run` on a clean clone (2026-12-21, commit 7b83eb7).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
 | enob_typical | >= 5.5 bit at tt | 6.82 | | | | extracted follower, channel bench | met |
-| enob_corners | >= 5.0 bit | 6.82 | 5.16 | 5.51 | 6.64 | extracted follower, channel bench | met |
+| enob_corners | >= 5.0 bit | 6.82 | 5.16 | 5.51 | 6.64 | extracted follower, channel bench | missed at ss_cold and ss_hot with the drawn comparator extracted (3.83 and 4.84 bit, channel bench with the comparator's layout key); met with the comparator's schematic, pending as extracted-channel |
 | enob_stretch | >= 5.8 bit at tt (stretch) | 6.82 | | | | extracted follower, channel bench | met |
 | channel_power | <= 2.5 mW at tt | 3.58 | | | | extracted follower: 2.15 mW analog plus 1.43 mW for the routed logic from report_power on its database with clock tree and parasitics | missed, pending |
-| follower_thd | <= -45 dBc | -58.8 | -44.9 | -50.2 | -59.1 | extracted, follower bench | missed at ss_cold, pending |
+| follower_thd | <= -45 dBc | -58.8 | -44.9 | -50.2 | -59.1 | extracted, follower bench | missed at ss_cold in the follower bench, and failing at ss_hot in the whole channel; the follower bench's figures hold for idle DACs, pending |
 | comparator_delay | <= 0.9 ns | 0.426 | 0.805 | 0.722 | 0.285 | schematic with wire loads, each corner's own common-mode range, comparator bench | withheld at ss_cold, where the bench's 0.5 mV case decides too late for its bit latch, pending |
-| comparator_offset | sigma <= 4.0 mV, 50 samples at tt | 3.16 | | | | schematic with wire loads, offset bench | met on the schematic |
+| comparator_offset | sigma <= 4.0 mV, 50 samples at tt | 3.16 | | | | schematic with wire loads, offset bench | met on the schematic at 0.3 V common mode; the drawn comparator, extracted, fails it at 0.2 V and below, where bits 5 to 0 are decided |
 | model_sndr | >= 34 dB, 3 samples | 38.5 to 41.1 | 27.0 to 28.8 | 32.5 to 34.6 | 33.0 to 39.6 | model, parameters from block runs (extracted follower, schematic comparator and cdac), model bench | met at tt only, pending |
 | model_agreement | within 0.5 bit at tt | 0.106 | | | | model against the extracted channel, model's noise off (-0.007 bit with it on), agreement bench | met |
 | logic_code_errors | 0 | 0 of 4096 | | | | RTL around the model, logic bench | met |
@@ -58,7 +58,7 @@ The drawn cells have configurations of their own, `signoff/follower.toml` and `s
 | follower (22,693 um2) | clean | match | follower_open <= 0.9 ns | 0.494 | 0.813 | 0.876 | 0.338 | signed off (SIGNOFF PASS) |
 | comparator (2,585 um2) | clean | devices matched by netgen, refused while the schematic keeps its wire loads | block_delay <= 0.9 ns, 3 mV of both signs | 0.537 | none | none | 0.359 | open, pending |
 
-Each top-plate switch of the follower has an always-off dummy of the same drawing beside it, fed from the other output, so the feedthrough of the follower outputs into the floating top plates cancels between the two sides (design notes, note 15). The dummies' load slows the follower's settling, and the top plates are not grounded in reset at ss_cold, so follower_thd at ss_cold is -44.9 dBc. A drawn reset device on each plate grounds them and gives -51.0 dBc, but with it the comparator bench's operating point failed at ss_cold and the held peak at ff_hot passed the DAC's range, so it is not in the design yet (note 22). The same plates keep up to 17 % of the previous sample at the slow corners, which with a 6 % gain difference between A and B takes the model's SNDR at ss_cold to 27 to 29 dB. The transistor channel itself reads 32.2 to 32.8 dB there (note 25). With the drawn comparator extracted as well, the channel reads 6.31, 3.83, 4.84 and 6.51 bit at tt, ss_cold, ss_hot and ff_hot, because the drawn comparator decides late at the slow corners (note 13). The logic with its clock tree draws 1.43 mW at tt, and three attempts at the analog power saved at most 0.16 mW (note 20). The cdac's default pulse lasts 0.18 ns at the slow corners against the plan's 0.1 ns (note 21). With A's top-plate opening 29 ps after B's, the bin-1 spur reads -48.7 dBc against -55 dBc, but it reads -49.5 dBc without the skew as well, from a 0.7 % gain mismatch between A and B (note 24). The crossed corners of `make crossed` are in the design notes, note 17.
+Each top-plate switch of the follower has an always-off dummy of the same drawing beside it, fed from the other output, so the feedthrough of the follower outputs into the floating top plates cancels between the two sides (design notes, note 15). The dummies' load slows the follower's settling, and the top plates are not grounded in reset at ss_cold and ss_hot. follower_thd is therefore -44.9 dBc at ss_cold in the follower bench, whose DACs stay idle, and the held output fails it at ss_hot in the whole channel. A drawn reset device on each plate grounds them and gives -51.0 dBc at ss_cold, but with it the comparator bench's operating point failed at ss_cold and the held peak at ff_hot passed the DAC's range, so it is not in the design yet (note 22). The same plates keep up to 17 % of the previous sample at the slow corners, which with a 6 % gain difference between A and B takes the model's SNDR at ss_cold to 27 to 29 dB. The transistor channel itself reads 32.2 to 32.8 dB there (note 25). With the drawn comparator extracted as well, the channel reads 6.31, 3.83, 4.84 and 6.51 bit at tt, ss_cold, ss_hot and ff_hot, because the drawn comparator decides late at the slow corners (note 13). The logic with its clock tree draws 1.43 mW at tt, and three attempts at the analog power saved at most 0.16 mW (note 20). The cdac's default pulse lasts 0.18 ns at the slow corners against the plan's 0.1 ns (note 21). With A's top-plate opening 29 ps after B's, the bin-1 spur reads -48.7 dBc against -55 dBc, but it reads -49.5 dBc without the skew as well, from a 0.7 % gain mismatch between A and B (note 24). The crossed corners of `make crossed` are in the design notes, note 17.
 
 <p><img src="doc/images/follower.png" width="400" alt="follower layout"> <img src="doc/images/comparator.png" width="400" alt="comparator layout"></p>
 
