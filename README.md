@@ -33,7 +33,7 @@ The follower is drawn (`layout/follower.tcl`), and every channel bench simulates
 | channel_power | <= 2.5 mW at tt | 3.58 | | | | extracted follower: 2.15 mW analog plus 1.43 mW for the routed logic from report_power on its database with clock tree and parasitics | missed, pending |
 | follower_thd | <= -45 dBc | -58.8 | -44.9 | -50.2 | -59.1 | extracted, follower bench | missed at ss_cold in the follower bench, and failing at ss_hot in the whole channel; the follower bench's figures hold for idle DACs, pending |
 | comparator_delay | <= 0.9 ns | 0.426 | 0.805 | 0.722 | 0.285 | schematic with wire loads, each corner's own common-mode range, comparator bench | withheld at ss_cold, where the bench's 0.5 mV case decides too late for its bit latch, pending |
-| comparator_offset | sigma <= 4.0 mV, 50 samples at tt | 3.16 | | | | schematic with wire loads, offset bench | met on the schematic at 0.3 V common mode; the drawn comparator, extracted, fails it at 0.2 V and below, where bits 5 to 0 are decided |
+| comparator_offset | sigma <= 4.0 mV, 50 samples at tt | 3.16 | | | | schematic with wire loads, offset bench | met on the schematic at 0.3 V common mode; the drawn comparator, extracted, fails it at 0.2 V and below, where bits 5 to 0 are decided, pending as layout-comparator and extracted-channel |
 | model_sndr | >= 34 dB, 3 samples | 38.5 to 41.1 | 27.0 to 28.8 | 32.5 to 34.6 | 33.0 to 39.6 | model, parameters from block runs (extracted follower, schematic comparator and cdac), model bench | met at tt only, pending |
 | model_agreement | within 0.5 bit at tt | 0.106 | | | | model against the extracted channel, model's noise off (-0.007 bit with it on), agreement bench | met |
 | logic_code_errors | 0 | 0 of 4096 | | | | RTL around the model, logic bench | met |
