@@ -155,11 +155,12 @@ offset-yield: netlists
 	set -o pipefail; $(SIM) offset --corner tt --samples 300 -j $(JOBS) --out build/signoff/offset_yield | tee build/offset_yield.log
 	set -o pipefail; tclsh scripts/offset_yield.tcl build/signoff/offset_yield/spec/values.csv 8.2 | tee -a build/offset_yield.log
 
-# Each block's shortest bench at the crossings of the specification's ranges
+# Each block's shortest bench at the crossings of the specification's ranges,
+# with the follower and channel benches that hold follower_thd and enob_corners
 CROSSED := ff_low_hot,ss_high_cold,ss_cold_bcs,ff_hot_wcs
 
 crossed: all
-	set -o pipefail; signoff sim signoff/sweeps/crossed.toml phases comparator loop subsar \
+	set -o pipefail; signoff sim signoff/sweeps/crossed.toml phases comparator loop subsar follower channel \
 		--corner $(CROSSED) -j $(JOBS) --out build/signoff/crossed | tee build/crossed.log
 
 # ------------------------------------------------------------------------------

@@ -565,6 +565,9 @@ bench's early common-mode read. With the present follower and benches
   withheld delay_ns there. This case is listed with comparator_delay in
   signoff/pending.
 
+The crossings were run again on the present design, with the follower and
+channel benches as well, in note 28.
+
 18. Operating point of the benches around the drawn follower
 ============================================================
 
@@ -818,7 +821,65 @@ wiring against 30.2 fF on A. Channel power rose to 3.28 mW at tt. Before it
 returns, the operating point of the benches around it must be made to
 converge, vref or the follower's gain must give back the 5 % of range above
 the held peak that the plan asks for, and A's and B's wiring must be
-balanced. The drawing is kept on the branch follower-reset.
+balanced. The drawing was kept on a branch, follower-reset, that this
+repository no longer holds.
+
+A fourth attempt was made as an edit of the extracted follower netlist in
+copies of the benches' run folders, and it is not drawn. Each plate has a
+10 um reset device in series with a 10 um device on clk, the clk device
+next to ground. The upper device's gate is a line per sub-SAR, a NOR of the
+latched select and the latched en_r, which is settled in the low phase
+before the reset edge. The stack then conducts as soon as clk rises and
+lets go as soon as clk falls, whatever the window path does. A first form
+took the line from phi_r_b instead, and at ss_cold_bcs it fell 0.5 to
+0.8 ns into track, so the plates were held at ground while the follower
+should have charged them, and THD did not move (-43.06 dBc).
+
+With the clk stack the phases bench read B's plates at 3 mV at the end of
+reset at ss_cold_bcs, against 204 mV without it. The figures with the stack
+come from the follower, phases and channel decks of ``make crossed``, set to
+each corner and run by hand with the edited netlist (extracted follower,
+schematic comparator and cdac), one run each. The figures without it come
+from ``.ci/run`` on 7b83eb7 at the locked corners and from ``make crossed``
+at ss_cold_bcs (note 28).
+
+=============  ===========  =======  ==============  ==================
+Figure         Corner       Without  With the stack  Stack, vref 0.49 V
+=============  ===========  =======  ==============  ==================
+thd_dbc        tt           -58.8    -63.3
+thd_dbc        ss_cold      -44.9    -47.9           -42.3
+thd_dbc        ss_hot       -50.2    -50.7
+thd_dbc        ss_cold_bcs  -43.0    -46.6
+thd_dbc        ff_hot       -59.1                    -62.9
+top_open_ns    ss_hot       0.876    0.888
+enob_bits      tt           6.82     6.89            6.49
+enob_bits      ss_cold      5.16     5.26            5.64
+enob_bits      ss_hot       5.51                     6.02
+enob_bits      ff_hot       6.64     5.93            6.90
+enob_bits      ss_cold_bcs  5.22     5.34            5.25
+amplitude_lsb  ff_hot                64.03           61.51
+=============  ===========  =======  ==============  ==================
+
+The stack meets follower_thd at ss_cold and ss_cold_bcs with vref at
+0.47 V, but it raises the amplitude at ff_hot to 64.0 LSB, where the codes
+reach the ends of the range and ENOB falls to 5.93 bit. With vref at 0.49 V
+the amplitude clears the range again, but the follower bench's THD at
+ss_cold falls to -42.3 dBc. The channel's amplitude at ss_cold and
+ss_cold_bcs also falls to 41 to 42 LSB, about 15 % below the 0.47 V runs
+for a 4 % change of vref, while the follower bench's held amplitude at
+ss_cold rises from 0.242 to 0.261 V. Neither change was explained. The
+opening at ss_hot moves to 0.888 ns, 12 ps inside its row. At ss_cold the
+bin-1 image of A against B reads -37.9 dBc with the stack, and a sine fit to each sub-SAR's codes gives B 2.4 % more amplitude
+than A, so the gain mismatch of the two sub-SARs, not the plates' memory,
+is then the largest error there.
+
+The stack is not drawn. By the placement table, row 1 is full between the
+two ends of the follower, so the reset devices could only go beyond its
+ends, and the top plates of B would then take about 80 um more Metal4
+against about 30 um for A, which adds to the A-B gain mismatch above. The drawing needs room for
+each plate's stack beside its own switch pair, a faster opening at ss_hot,
+and a vref or follower gain that leaves 5 % of range above the held peak
+without the loss of THD seen at 0.49 V.
 
 23. Strobes before the first whole conversion after reset
 =========================================================
@@ -960,3 +1021,62 @@ figure of them is given here, and no bench of the project runs them yet.
 The status column of each row now names the case that its figures hold for,
 and the three rows stay open in signoff/pending under extracted-channel,
 layout-comparator, reset-ground and channel:spec:follower_thd.
+
+28. Crossed corners on the present design
+=========================================
+
+The crossings of the specification's ranges were run again after the
+changes of notes 18 to 23, with ``make crossed`` (signoff/sweeps/crossed.toml,
+run folder build/signoff/crossed). The follower is extracted, the comparator
+and the cdac are schematics with their wire loads. Besides the short benches
+of note 17, the run now holds the follower bench and the channel bench, which
+carry follower_thd, sink_headroom, enob_corners and reference_error. Their
+figures are listed below.
+
+==========================  ===========  ==========  ============  ===========  ==========
+Figure (bench)              Limit        ff_low_hot  ss_high_cold  ss_cold_bcs  ff_hot_wcs
+==========================  ===========  ==========  ============  ===========  ==========
+top_open_ns (phases)        <= 0.9       0.494       0.479         0.809        0.340
+loop_ns (loop)              none         1.66        1.62          1.73         1.59
+bit_errors (subsar)         0            0           0             0            0
+delay_ns (comparator)       <= 0.9       0.436       0.436         withheld     0.288
+thd_dbc (follower)          <= -45       -58.7       -48.5         -43.0        -58.0
+sink_share (follower)       >= 0.95      0.785       0.794         0.865        0.826
+enob_bits (channel)         >= 5.0       6.76        6.45          5.22         6.65
+vref_error_mv (channel)     <= 1.5       2.82        1.73          3.82         2.95
+amplitude_lsb (channel)     none         60.65       59.92         48.41        60.55
+==========================  ===========  ==========  ============  ===========  ==========
+
+Every block works at every crossing. The loop stores the right bit for
+residues of plus and minus 3 mV and 30 mV with the next bit untouched, and
+the sub-SAR bench counts no bit error over its 192 cases (ten default
+decisions at ss_cold_bcs, none elsewhere). The following rows are missed.
+
+* follower_thd reads -43.0 dBc at ss_cold_bcs, below the -44.9 dBc of
+  ss_cold. The held amplitude there is 0.263 V against 0.326 to 0.331 V at
+  the other crossings, and the output is still 24.8 mV from its settled
+  value when the top plates open. The cause is the one of ss_cold, plates
+  that keep their previous sample through reset and a track phase that
+  ends before the follower has settled (note 22).
+* The comparator bench withholds delay_ns at ss_cold_bcs. Its 3 mV cases
+  decide in 0.756 to 0.799 ns, but the 0.5 mV case decides 0.92 ns after
+  the falling edge and the default pulse stores the n side, as at ss_cold
+  (note 18).
+* sink_headroom is missed at every crossing. Its lowest figure, 0.785 at
+  ff_low_hot, is below the 0.845 of ff_hot. Its cause at the crossings was
+  not analysed.
+* reference_error is missed at every crossing, with 3.82 mV at ss_cold_bcs.
+
+enob_corners holds at every crossing, with 0.22 bit of margin at
+ss_cold_bcs, where the bin-1 image of A against B reads -39.4 dBc. A sine fit
+to each sub-SAR's 16 codes of that record gives B an amplitude 2.0 % above
+A's. Each missed row is listed in signoff/pending with its crossing figure.
+Nothing was mended, and no crossing became a row of its own, because each
+failure is a locked row already open at the locked corners with the same
+cause.
+
+The channel bench takes the logic's delay from the supply, so ff_low_hot ran
+with the slow corner's 0.800 ns and ss_high_cold with the fast corner's
+0.342 ns. Each control is launched a whole period before the latch that
+retimes it closes, and both delays are well inside that period. No crossing
+was run with the other delay.

@@ -58,7 +58,7 @@ The drawn cells have configurations of their own, `signoff/follower.toml` and `s
 | follower (22,693 um2) | clean | match | follower_open <= 0.9 ns | 0.494 | 0.813 | 0.876 | 0.338 | signed off (SIGNOFF PASS) |
 | comparator (2,585 um2) | clean | devices matched by netgen, refused while the schematic keeps its wire loads | block_delay <= 0.9 ns, 3 mV of both signs | 0.537 | none | none | 0.359 | open, pending |
 
-Each top-plate switch of the follower has an always-off dummy of the same drawing beside it, fed from the other output, so the feedthrough of the follower outputs into the floating top plates cancels between the two sides (design notes, note 15). The dummies' load slows the follower's settling, and the top plates are not grounded in reset at ss_cold and ss_hot. follower_thd is therefore -44.9 dBc at ss_cold in the follower bench, whose DACs stay idle, and the held output fails it at ss_hot in the whole channel. A drawn reset device on each plate grounds them and gives -51.0 dBc at ss_cold, but with it the comparator bench's operating point failed at ss_cold and the held peak at ff_hot passed the DAC's range, so it is not in the design yet (note 22). The same plates keep up to 17 % of the previous sample at the slow corners, which with a 6 % gain difference between A and B takes the model's SNDR at ss_cold to 27 to 29 dB. The transistor channel itself reads 32.2 to 32.8 dB there (note 25). With the drawn comparator extracted as well, the channel reads 6.31, 3.83, 4.84 and 6.51 bit at tt, ss_cold, ss_hot and ff_hot, because the drawn comparator decides late at the slow corners (note 13). The logic with its clock tree draws 1.43 mW at tt, and three attempts at the analog power saved at most 0.16 mW (note 20). The cdac's default pulse lasts 0.18 ns at the slow corners against the plan's 0.1 ns (note 21). With A's top-plate opening 29 ps after B's, the bin-1 spur reads -48.7 dBc against -55 dBc, but it reads -49.5 dBc without the skew as well, from a 0.7 % gain mismatch between A and B (note 24). The crossed corners of `make crossed` are in the design notes, note 17.
+Each top-plate switch of the follower has an always-off dummy of the same drawing beside it, fed from the other output, so the feedthrough of the follower outputs into the floating top plates cancels between the two sides (design notes, note 15). The dummies' load slows the follower's settling, and the top plates are not grounded in reset at ss_cold and ss_hot. follower_thd is therefore -44.9 dBc at ss_cold in the follower bench, whose DACs stay idle, and the held output fails it at ss_hot in the whole channel. A drawn reset device on each plate grounds them and gives -51.0 dBc at ss_cold, but with it the comparator bench's operating point failed at ss_cold and the held peak at ff_hot passed the DAC's range, so it is not in the design yet. A reset stack released by clk, tried in the extracted netlist, read -47.9 dBc at ss_cold, but it is not drawn (note 22). The same plates keep up to 17 % of the previous sample at the slow corners, which with a 6 % gain difference between A and B takes the model's SNDR at ss_cold to 27 to 29 dB. The transistor channel itself reads 32.2 to 32.8 dB there (note 25). With the drawn comparator extracted as well, the channel reads 6.31, 3.83, 4.84 and 6.51 bit at tt, ss_cold, ss_hot and ff_hot, because the drawn comparator decides late at the slow corners (note 13). The logic with its clock tree draws 1.43 mW at tt, and three attempts at the analog power saved at most 0.16 mW (note 20). The cdac's default pulse lasts 0.18 ns at the slow corners against the plan's 0.1 ns (note 21). With A's top-plate opening 29 ps after B's, the bin-1 spur reads -48.7 dBc against -55 dBc, but it reads -49.5 dBc without the skew as well, from a 0.7 % gain mismatch between A and B (note 24). `make crossed` runs the crossings of the ranges outside CI (note 28). Every block works there, enob_corners holds with 5.22 bit at its worst, ss with bcs passives, and follower_thd reads -43.0 dBc at that crossing. The comparator bench withholds its delay there as at ss_cold, and sink_headroom and reference_error are missed at every crossing, as at the locked corners. Each of these stands in its pending row.
 
 <p><img src="doc/images/follower.png" width="400" alt="follower layout"> <img src="doc/images/comparator.png" width="400" alt="comparator layout"></p>
 
@@ -79,7 +79,7 @@ The runs below are too long for CI or feed other documents, so they are make tar
 | `make loop` | one-bit loop at ss_hot and ss_cold |
 | `make interface` | setup and hold of the control latches at ss_cold and ff_hot, and the cdac's default pulse and pointer margin at every corner |
 | `make offset-yield` | 300 offset samples, and the share of A-B pairs within 8.2 mV |
-| `make crossed` | each block's shortest bench at the crossings of the supply, temperature, process and passive corners |
+| `make crossed` | each block's shortest bench, and the follower and channel benches, at the crossings of the supply, temperature, process and passive corners |
 | `make flow-delays` | the routed logic's clock-pin-to-port delays at the slow, typical and fast Liberty, which the channel bench takes as its logic delay |
 | `make model-linearity` | a 32,768-point ramp on the model: DNL, INL and the code density around plus and minus 3/4 of full scale (`CORNER=tt` by default) |
 | `make model-sweep` | the model's SNDR against input frequency at every corner, in `build/model/sweep.csv` |
