@@ -1070,7 +1070,34 @@ decisions at ss_cold_bcs, none elsewhere). The following rows are missed.
 enob_corners holds at every crossing, with 0.22 bit of margin at
 ss_cold_bcs, where the bin-1 image of A against B reads -39.4 dBc. A sine fit
 to each sub-SAR's 16 codes of that record gives B an amplitude 2.0 % above
-A's. Each missed row is listed in signoff/pending with its crossing figure.
+A's. Three edits of the extracted netlist, each run once in copies of the
+channel and phases decks, point at A's switch and its opening.
+
+* 30 fF and 60 fF added on open_a delay A's opening and raise A's amplitude
+  by 0.5 % and 1.1 %. The image then reads -41.0 and -44.0 dBc and ENOB 5.29
+  and 5.52 bit. With the plate reset stack of note 22 at ss_cold, 30 fF on
+  open_a gives 5.73 bit and an image of -45.3 dBc.
+* The extraction holds 18.1 fF between gate_b and open_b, the input and
+  output of B's opening inverter, which lie on neighbouring tracks, against
+  2.9 fF between gate_a and open_a. With it set to 2.9 fF the phases bench
+  opened B 25 ps earlier (0.792 ns worst against 0.809 ns), and the channel
+  gave exactly the same codes.
+* A's bootstrapped switch gate reaches 1.064 V in hold against B's 1.129 V
+  (phases bench at ss_cold_bcs, A's sample at 18 ns and B's at 26 ns), so
+  A's switch has less overdrive. In the channel record a sine fit leaves
+  0.79 LSB rms on A's codes against 0.34 LSB on B's. With A's two bootstrap capacitors at 15.3 um instead of 14 um, the
+  amplitude difference falls to 1.1 % and the image to -42.3 dBc at
+  ss_cold_bcs (5.26 bit), but ss_cold stays at 5.16 bit with 1.9 % and
+  0.88 LSB rms on A, and tt and ff_hot read 6.82 and 6.76 bit. A's opening at
+  ss_hot moves by 3 ps and B's, the later one, not at all.
+
+A's held value therefore still moves when its plates open at ss_cold_bcs,
+and B's does not. A later opening of A alone would eat into top_plate_open
+at ss_hot, where the later opening reads 0.876 ns against 0.9 ns, so the
+reason why A's held value depends on its opening time must be found first.
+None of these edits is in the design.
+
+Each missed row is listed in signoff/pending with its crossing figure.
 Nothing was mended, and no crossing became a row of its own, because each
 failure is a locked row already open at the locked corners with the same
 cause.
