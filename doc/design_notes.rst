@@ -860,26 +860,26 @@ enob_bits      ss_cold_bcs  5.22     5.34            5.25
 amplitude_lsb  ff_hot                64.03           61.51
 =============  ===========  =======  ==============  ==================
 
-The stack meets follower_thd at ss_cold and ss_cold_bcs with vref at
-0.47 V, but it raises the amplitude at ff_hot to 64.0 LSB, where the codes
-reach the ends of the range and ENOB falls to 5.93 bit. With vref at 0.49 V
-the amplitude clears the range again, but the follower bench's THD at
-ss_cold falls to -42.3 dBc. The channel's amplitude at ss_cold and
-ss_cold_bcs also falls to 41 to 42 LSB, about 15 % below the 0.47 V runs
-for a 4 % change of vref, while the follower bench's held amplitude at
-ss_cold rises from 0.242 to 0.261 V. Neither change was explained. The
-opening at ss_hot moves to 0.888 ns, 12 ps inside its row. At ss_cold the
-bin-1 image of A against B reads -37.9 dBc with the stack, and a sine fit to each sub-SAR's codes gives B 2.4 % more amplitude
-than A, so the gain mismatch of the two sub-SARs, not the plates' memory,
-is then the largest error there.
+The stack meets follower_thd at ss_cold and ss_cold_bcs with vref at 0.47 V,
+but it raises the amplitude at ff_hot to 64.0 LSB, where the codes reach the
+ends of the range and ENOB falls to 5.93 bit. With vref at 0.49 V the
+amplitude clears the range again, but the follower bench's THD at ss_cold
+falls to -42.3 dBc. The channel's amplitude at ss_cold and ss_cold_bcs also
+falls to 41 to 42 LSB, about 15 % below the 0.47 V runs for a 4 % change of
+vref, while the follower bench's held amplitude at ss_cold rises from 0.242
+to 0.261 V. Neither change was explained. The opening at ss_hot moves to
+0.888 ns, 12 ps inside its row. At ss_cold the bin-1 image of A against B
+reads -37.9 dBc with the stack, and a sine fit to each sub-SAR's codes gives
+B 2.4 % more amplitude than A, so the gain mismatch of the two sub-SARs, not
+the plates' memory, is then the largest error there.
 
 The stack is not drawn. By the placement table, row 1 is full between the
 two ends of the follower, so the reset devices could only go beyond its
 ends, and the top plates of B would then take about 80 um more Metal4
-against about 30 um for A, which adds to the A-B gain mismatch above. The drawing needs room for
-each plate's stack beside its own switch pair, a faster opening at ss_hot,
-and a vref or follower gain that leaves 5 % of range above the held peak
-without the loss of THD seen at 0.49 V.
+against about 30 um for A, which adds to the A-B gain mismatch above. The
+drawing needs room for each plate's stack beside its own switch pair, a
+faster opening at ss_hot, and a vref or follower gain that leaves 5 % of
+range above the held peak without the loss of THD seen at 0.49 V.
 
 23. Strobes before the first whole conversion after reset
 =========================================================
@@ -1068,10 +1068,11 @@ decisions at ss_cold_bcs, none elsewhere). The following rows are missed.
 * reference_error is missed at every crossing, with 3.82 mV at ss_cold_bcs.
 
 enob_corners holds at every crossing, with 0.22 bit of margin at
-ss_cold_bcs, where the bin-1 image of A against B reads -39.4 dBc. A sine fit
-to each sub-SAR's 16 codes of that record gives B an amplitude 2.0 % above
-A's. Three edits of the extracted netlist, each run once in copies of the
-channel and phases decks, point at A's switch and its opening.
+ss_cold_bcs, where the bin-1 image of A against B reads -39.4 dBc. A sine
+fit to each sub-SAR's 16 codes of that record gives B an amplitude 2.0 %
+above A's. Three edits of the extracted netlist were each run once in copies
+of the channel and phases decks. Two of them point at A's switch and its
+opening, and the third moved none of the codes at ss_cold_bcs.
 
 * 30 fF and 60 fF added on open_a delay A's opening and raise A's amplitude
   by 0.5 % and 1.1 %. The image then reads -41.0 and -44.0 dBc and ENOB 5.29
@@ -1085,11 +1086,12 @@ channel and phases decks, point at A's switch and its opening.
 * A's bootstrapped switch gate reaches 1.064 V in hold against B's 1.129 V
   (phases bench at ss_cold_bcs, A's sample at 18 ns and B's at 26 ns), so
   A's switch has less overdrive. In the channel record a sine fit leaves
-  0.79 LSB rms on A's codes against 0.34 LSB on B's. With A's two bootstrap capacitors at 15.3 um instead of 14 um, the
-  amplitude difference falls to 1.1 % and the image to -42.3 dBc at
-  ss_cold_bcs (5.26 bit), but ss_cold stays at 5.16 bit with 1.9 % and
-  0.88 LSB rms on A, and tt and ff_hot read 6.82 and 6.76 bit. A's opening at
-  ss_hot moves by 3 ps and B's, the later one, not at all.
+  0.79 LSB rms on A's codes against 0.34 LSB on B's. With A's two bootstrap
+  capacitors at 15.3 um instead of 14 um, the amplitude difference falls to
+  1.1 % and the image to -42.3 dBc at ss_cold_bcs (5.26 bit), but ss_cold
+  stays at 5.16 bit with 1.9 % and 0.88 LSB rms on A, and tt and ff_hot read
+  6.82 and 6.76 bit. A's opening at ss_hot moves by 3 ps and B's, the later
+  one, not at all.
 
 A's held value therefore still moves when its plates open at ss_cold_bcs,
 and B's does not. A later opening of A alone would eat into top_plate_open
