@@ -881,6 +881,9 @@ drawing needs room for each plate's stack beside its own switch pair, a
 faster opening at ss_hot, and a vref or follower gain that leaves 5 % of
 range above the held peak without the loss of THD seen at 0.49 V.
 
+The stack was drawn afterwards, beside each switch pair, with the outer
+groups of both rows moved outwards to make room for it (note 29).
+
 23. Strobes before the first whole conversion after reset
 =========================================================
 
@@ -1020,7 +1023,8 @@ These failing cases were found in runs outside the project's benches, so no
 figure of them is given here, and no bench of the project runs them yet.
 The status column of each row now names the case that its figures hold for,
 and the three rows stay open in signoff/pending under extracted-channel,
-layout-comparator, reset-ground and channel:spec:follower_thd.
+layout-comparator, reset-ground and channel:spec:follower_thd (the last two
+were closed by the drawn plate reset of note 29).
 
 28. Crossed corners on the present design
 =========================================
@@ -1109,3 +1113,122 @@ with the slow corner's 0.800 ns and ss_high_cold with the fast corner's
 0.342 ns. Each control is launched a whole period before the latch that
 retimes it closes, and both delays are well inside that period. No crossing
 was run with the other delay.
+
+29. Top plates grounded in reset, drawn
+=======================================
+
+The reset stack of note 22's fourth attempt is now drawn. Each top plate has
+a 10 um device (two 5 um fingers, the plate on the shared middle strip) to a
+stack node, and a 10 um device on clk takes that node to ground. The clk
+device of each side is shared by A's and B's plate devices of that side, so
+the follower carries two new clk devices, not four. The gate of each plate
+device is a line of its own sub-SAR, rst_a or rst_b, a NOR of the latched
+select (sel_a_n, sel_b_n) and of en_r inverted from the latched en_r_l by an
+inverter beside the two NORs. The latches are transparent while clk is low,
+so the line settles in the low phase before the reset edge, and the stack
+conducts from the rise of clk to its fall in that sub-SAR's reset only. The
+NORs and the inverter lie at the left end of row 2, A's plate and clk
+devices beside A's switch pair in row 1, and B's plate device beside B's
+switch pair in row 2, so that A's switch group moved outwards by 6.12 um and
+B's by 3.06 um. The layout script now stops when two nets that share a
+track would meet along it.
+
+Each step below was judged with ``signoff sim signoff/channel.toml phases
+--corner ss_hot`` on the drawn and extracted follower, where the opening is
+latest.
+
+* The first drawing had one clk device per plate and put the six new tracks
+  below en_r_l, at the top of the channel. The opening read 0.899 ns
+  against 0.876 ns before. With the gates of the four clk devices on an
+  unloaded copy of clk (an edit of the extracted netlist) it read 0.890 ns,
+  so about 9 ps came from the 40 um of added clk gate. The rest came from
+  wiring: the stubs of B's bootstrap devices, which climb from row 2, crossed
+  the new tracks, and B's boost nodes went from 29.6 to 35.2 fF.
+* With the clk device shared on each side and the new tracks moved down,
+  below B's bootstrap tracks, rst_a ran 0.4 um from phi_s_b and added 14 fF
+  to it (70.7 to 84.8 fF). phi_s_b starts the opening path, and the opening
+  read 0.906 ns.
+* With rst_a among the other new tracks, above the select latch's track,
+  the opening reads 0.888 ns.
+* Plate devices of 5 um left 1.87 mV between the two plates at the end of
+  reset at ss_hot, against 0.69 mV with 10 um, so 10 um stays.
+
+The phases bench now also reads each sub-SAR's plates 0.9 ns after the edge
+that starts its reset. Without the stack they read up to 350 mV at ss_hot,
+the sample before. The difference of the two plates is what the next sample
+inherits, and the new row top_plate_reset holds it to a quarter LSB. A
+planted fault ties the gate of B's p-side plate device to vss, and the row
+reads 346 mV at ss_hot with it.
+
+Grounded plates took away the memory that had hidden two differences
+between A and B at the slow corners. In the follower bench at ss_cold B's
+held amplitude came out 2.5 % above A's, and in the channel at ss_cold_bcs
+3.1 % (vref 0.47 V, before the two mends below). Two causes were found and
+mended.
+
+* A's boost nodes lay on a track in the middle of the channel and carried
+  44.2 fF of wiring against 30.3 fF on B's, so A's switch gates rose less
+  (note 28). They now share phi_s_b's track next to row 1, and carry
+  23.1 fF. B/A fell to 1.014 at ss_hot and 1.022 at ss_cold_bcs in the
+  channel (vref 0.49 V).
+* A's switches opened 26 ps before B's at ss_cold (0.796 against 0.822 ns),
+  while the held output was still rising. With 30 fF and 60 fF added on
+  open_a (netlist edit) B/A in the follower bench at ss_cold read 1.012 and
+  0.998, and the held SNDR 43.4 and 49.2 dB against 37.8 dB, but 60 fF
+  made A the later opening at ss_hot (0.898 ns). Two MOS loads of 2/1 um on
+  open_a, one at each end of row 1, now delay A's opening by about 23 ps at
+  ss_cold: A and B open within 11 ps of each other at every corner (0.817
+  to 0.822 ns at ss_cold, 0.877 to 0.888 ns at ss_hot).
+
+B's plates also carried 32.5 fF of wiring against 28.6 fF on A's, because
+the stubs of row 2 climb through their via stacks. The DAC's step on B's
+plates is then smaller, and B's codes came out 1.2 % larger than A's at tt
+(channel, vref 0.48 V, bin-1 image -43.9 dBc, 6.24 bit). With 3.5 fF added
+on each of A's plates (netlist edit) B/A read 1.001 and the image -55.7 dBc
+(6.61 bit). A's plate tracks now run on 30 um towards the centre and carry
+32.6 fF.
+
+The reset raises the held peak in LSB at every corner, since the plate
+devices and their wiring add about 10 fF to each plate. At ff_hot, where the
+codes already reached 0 before, the channel reads 64.8 LSB at vref 0.47 V
+(5.40 bit, codes 0 and 127, drawing with A's boost track moved and without
+the two balances) and 63.6 LSB at 0.48 V (5.92 bit), and the drawing before
+it 62.3 LSB at 0.49 V (6.56 bit). A higher vref costs the
+follower bench's THD at ss_cold, though: -50.1, -42.5 and -44.6 dBc at 0.47,
+0.48 and 0.49 V in the same drawing, not in order of vref. In those records
+B's amplitude was 2.4 to 3.1 % above A's, and the residue after a sine fit
+changes sign once over the record. The cdac's reference switches are NMOS
+devices with about 0.6 V of gate drive at ss_cold, which makes them a likely
+cause, but they were not simulated apart, and the dependence was not
+explained. vref stays at 0.47 V, and the range at ff_hot stays open
+(dac-range in signoff/pending).
+
+The present drawing was run with ``signoff sim signoff/channel.toml phases
+--corner C`` (runs build/signoff/v9_phases) and ``signoff sim
+signoff/channel.toml follower channel comparator --corner C`` (runs
+build/signoff/v9), follower extracted, comparator and cdac on their
+schematics, vref 0.47 V.
+
+===================  ==========  ==========  ==========  ==========
+Figure               tt          ss_cold     ss_hot      ff_hot
+===================  ==========  ==========  ==========  ==========
+top_open_ns          0.502       0.822       0.888       0.344
+reset_diff_mv        0.078       0.540       0.687       0.059
+reset_plate_mv       0.61        5.94        5.92        0.45
+thd_dbc              -59.2       -50.6       -50.6       -58.9
+held_sndr_db         53.2        47.8        46.5        50.6
+sink_share           0.898       0.863       0.893       0.844
+enob_bits            6.62        6.16        6.42        5.41
+amplitude_lsb        63.3        51.1        56.1        65.1
+B/A amplitude        1.003       1.000       1.007       1.005
+vref_error_mv        2.49        3.29        6.01        2.29
+===================  ==========  ==========  ==========  ==========
+
+Before the reset, the same benches read -58.8, -44.9, -50.2 and -59.1 dBc
+of THD and 6.82, 5.16, 5.51 and 6.64 bit (``.ci/run`` on 7b83eb7). The slow
+corners gain about a bit, ff_hot loses 1.2 bit to the codes that reach the
+ends of the range, and the reference error at ss_hot doubles, because the
+grounded plates draw more charge from vref when their bottom plates return
+to it. The analog power at tt rises from 2.15 to 2.23 mW. The follower grows
+from 22,693 to 26,136 um2. The comparator bench at ss_cold still decides its
+0.5 mV case 0.93 ns after the falling edge and withholds its delay.

@@ -17,18 +17,25 @@ set ports {vdd vss vinp vinn clk en_r en_s sel_a sel_b topa_p topa_n topb_p topb
 # through its interleaved strips and stubs. An always-off copy beside it,
 # drawn from the other output, makes that feedthrough common mode.
 set devices {
-    MBOFF_A_P  nmos      4  0.13    2 1  -182.16 -      {boost_mid_a_p open_a vss vss}
-    MBOFFC_A_P nmos      4  0.13    2 1  -179.10 -      {boost_a_p vdd boost_mid_a_p vss}
-    MBGND_A_P  nmos      1  0.13    1 1  -176.29 -      {boot_bot_a_p open_a_late vss vss}
-    MBXG_A_P   nmos    0.5  0.13    1 1  -173.74 -      {boot_x_a_p boost_a_p boot_bot_a_p vss}
-    MBXDN_A_P  nmos      2  0.13    1 1  -171.19 -      {boot_x_a_p gate_a boot_bot_a_p vss}
-    MBXUP_A_P  pmos    0.5  0.13    1 1  -168.44 -      {boot_x_a_p gate_a vdd vdd}
-    MBPASS_A_P pmos      4  0.13    1 1  -165.19 -      {boost_a_p boot_x_a_p boot_top_a_p boot_top_a_p}
-    MBCHG_A_P  pmos      1  0.13    1 1  -162.76 -      {boot_top_a_p boost_a_p vdd boot_top_a_p}
-    MBIN_A_P   nmos      3  0.13    1 1  -160.01 -      {out_p boost_a_p boot_bot_a_p vss}
+    # gate load on open_a: A's switch opens as late as B's, whose opening
+    # path carries the longer wiring of row 2
+    MCOA_P     nmos      2   1.0    1 1  -191.52 -      {vss open_a vss vss}
+    MBOFF_A_P  nmos      4  0.13    2 1  -188.28 -      {boost_mid_a_p open_a vss vss}
+    MBOFFC_A_P nmos      4  0.13    2 1  -185.22 -      {boost_a_p vdd boost_mid_a_p vss}
+    MBGND_A_P  nmos      1  0.13    1 1  -182.41 -      {boot_bot_a_p open_a_late vss vss}
+    MBXG_A_P   nmos    0.5  0.13    1 1  -179.86 -      {boot_x_a_p boost_a_p boot_bot_a_p vss}
+    MBXDN_A_P  nmos      2  0.13    1 1  -177.31 -      {boot_x_a_p gate_a boot_bot_a_p vss}
+    MBXUP_A_P  pmos    0.5  0.13    1 1  -174.56 -      {boot_x_a_p gate_a vdd vdd}
+    MBPASS_A_P pmos      4  0.13    1 1  -171.31 -      {boost_a_p boot_x_a_p boot_top_a_p boot_top_a_p}
+    MBCHG_A_P  pmos      1  0.13    1 1  -168.88 -      {boot_top_a_p boost_a_p vdd boot_top_a_p}
+    MBIN_A_P   nmos      3  0.13    1 1  -166.13 -      {out_p boost_a_p boot_bot_a_p vss}
     # feedthrough dummy
-    MDUM_A_P   nmos      4  0.13    4 1  -156.70 -      {out_n vss topa_p vss}
-    MSW_A_P    nmos      4  0.13    4 1  -152.62 -      {out_p boost_a_p topa_p vss}
+    MDUM_A_P   nmos      4  0.13    4 1  -162.82 -      {out_n vss topa_p vss}
+    MSW_A_P    nmos      4  0.13    4 1  -158.74 -      {out_p boost_a_p topa_p vss}
+    # plate reset: rst_a holds A's plate device on through A's reset, and the
+    # clk device below it, shared with B's plate device, lets go at the fall
+    MRSTK_A_P  nmos      5  0.13    2 1  -155.17 -      {stk_p rst_a topa_p vss}
+    MRSTKC_P   nmos      5  0.13    2 1  -152.11 -      {vss clk stk_p vss}
     MRSTOC_P   nmos      5  0.13    2 1  -149.05 -      {rsto_p clk vss vss}
     MRSTO_P    nmos      5  0.13    2 1  -145.99 -      {out_p phi_r rsto_p vss}
     MSOFF_P    nmos      1  0.13    1 1  -143.18 -      {sink_p sink_off vss vss}
@@ -127,32 +134,49 @@ set devices {
     MSOFF_N    nmos      1  0.13    1 1   143.18 mirror {sink_n sink_off vss vss}
     MRSTO_N    nmos      5  0.13    2 1   145.99 mirror {out_n phi_r rsto_n vss}
     MRSTOC_N   nmos      5  0.13    2 1   149.05 mirror {rsto_n clk vss vss}
-    MSW_A_N    nmos      4  0.13    4 1   152.62 mirror {out_n boost_a_n topa_n vss}
+    MRSTKC_N   nmos      5  0.13    2 1   152.11 mirror {vss clk stk_n vss}
+    MRSTK_A_N  nmos      5  0.13    2 1   155.17 mirror {stk_n rst_a topa_n vss}
+    MSW_A_N    nmos      4  0.13    4 1   158.74 mirror {out_n boost_a_n topa_n vss}
     # feedthrough dummy
-    MDUM_A_N   nmos      4  0.13    4 1   156.70 mirror {out_p vss topa_n vss}
-    MBIN_A_N   nmos      3  0.13    1 1   160.01 mirror {out_n boost_a_n boot_bot_a_n vss}
-    MBCHG_A_N  pmos      1  0.13    1 1   162.76 mirror {boot_top_a_n boost_a_n vdd boot_top_a_n}
-    MBPASS_A_N pmos      4  0.13    1 1   165.19 mirror {boost_a_n boot_x_a_n boot_top_a_n boot_top_a_n}
-    MBXUP_A_N  pmos    0.5  0.13    1 1   168.44 mirror {boot_x_a_n gate_a vdd vdd}
-    MBXDN_A_N  nmos      2  0.13    1 1   171.19 mirror {boot_x_a_n gate_a boot_bot_a_n vss}
-    MBXG_A_N   nmos    0.5  0.13    1 1   173.74 mirror {boot_x_a_n boost_a_n boot_bot_a_n vss}
-    MBGND_A_N  nmos      1  0.13    1 1   176.29 mirror {boot_bot_a_n open_a_late vss vss}
-    MBOFFC_A_N nmos      4  0.13    2 1   179.10 mirror {boost_a_n vdd boost_mid_a_n vss}
-    MBOFF_A_N  nmos      4  0.13    2 1   182.16 mirror {boost_mid_a_n open_a vss vss}
-    CBOOT_A_P  cmim  14.00     -    - 2  -166.76 -      {boot_top_a_p boot_bot_a_p}
-    CBOOT_B_P  cmim  14.00     -    - 2  -147.86 -      {boot_top_b_p boot_bot_b_p}
-    MBOFF_B_P  nmos      4  0.13    2 2  -136.58 -      {boost_mid_b_p open_b vss vss}
-    MBOFFC_B_P nmos      4  0.13    2 2  -133.52 -      {boost_b_p vdd boost_mid_b_p vss}
-    MBGND_B_P  nmos      1  0.13    1 2  -130.72 -      {boot_bot_b_p open_b_late vss vss}
-    MBXG_B_P   nmos    0.5  0.13    1 2  -128.17 -      {boot_x_b_p boost_b_p boot_bot_b_p vss}
-    MBXDN_B_P  nmos      2  0.13    1 2  -125.62 -      {boot_x_b_p gate_b boot_bot_b_p vss}
-    MBXUP_B_P  pmos    0.5  0.13    1 2  -122.87 -      {boot_x_b_p gate_b vdd vdd}
-    MBPASS_B_P pmos      4  0.13    1 2  -119.62 -      {boost_b_p boot_x_b_p boot_top_b_p boot_top_b_p}
-    MBCHG_B_P  pmos      1  0.13    1 2  -117.19 -      {boot_top_b_p boost_b_p vdd boot_top_b_p}
-    MBIN_B_P   nmos      3  0.13    1 2  -114.44 -      {out_p boost_b_p boot_bot_b_p vss}
+    MDUM_A_N   nmos      4  0.13    4 1   162.82 mirror {out_p vss topa_n vss}
+    MBIN_A_N   nmos      3  0.13    1 1   166.13 mirror {out_n boost_a_n boot_bot_a_n vss}
+    MBCHG_A_N  pmos      1  0.13    1 1   168.88 mirror {boot_top_a_n boost_a_n vdd boot_top_a_n}
+    MBPASS_A_N pmos      4  0.13    1 1   171.31 mirror {boost_a_n boot_x_a_n boot_top_a_n boot_top_a_n}
+    MBXUP_A_N  pmos    0.5  0.13    1 1   174.56 mirror {boot_x_a_n gate_a vdd vdd}
+    MBXDN_A_N  nmos      2  0.13    1 1   177.31 mirror {boot_x_a_n gate_a boot_bot_a_n vss}
+    MBXG_A_N   nmos    0.5  0.13    1 1   179.86 mirror {boot_x_a_n boost_a_n boot_bot_a_n vss}
+    MBGND_A_N  nmos      1  0.13    1 1   182.41 mirror {boot_bot_a_n open_a_late vss vss}
+    MBOFFC_A_N nmos      4  0.13    2 1   185.22 mirror {boost_a_n vdd boost_mid_a_n vss}
+    MBOFF_A_N  nmos      4  0.13    2 1   188.28 mirror {boost_mid_a_n open_a vss vss}
+    MCOA_N     nmos      2   1.0    1 1   191.52 mirror {vss open_a vss vss}
+    # plate reset lines: rst_a and rst_b are high while clk is high in the
+    # reset of their own sub-SAR, from the latched select and en_r
+    MPENR      pmos      2  0.13    1 2  -205.73 -      {enr_n en_r_l vdd vdd}
+    MNENR      nmos      1  0.13    1 2  -202.98 -      {enr_n en_r_l vss vss}
+    MNRSB2     nmos      2  0.13    1 2  -200.23 -      {rst_b enr_n vss vss}
+    MNRSB1     nmos      2  0.13    1 2  -197.48 -      {rst_b sel_b_n vss vss}
+    MPRSB2     pmos      4  0.13    1 2  -194.73 -      {rst_b enr_n rsn_b vdd}
+    MPRSB1     pmos      4  0.13    1 2  -192.30 -      {rsn_b sel_b_n vdd vdd}
+    MPRSA1     pmos      4  0.13    1 2  -189.87 -      {rsn_a sel_a_n vdd vdd}
+    MPRSA2     pmos      4  0.13    1 2  -187.44 -      {rst_a enr_n rsn_a vdd}
+    MNRSA1     nmos      2  0.13    1 2  -184.69 -      {rst_a sel_a_n vss vss}
+    MNRSA2     nmos      2  0.13    1 2  -181.94 -      {rst_a enr_n vss vss}
+    CBOOT_A_P  cmim  14.00     -    - 2  -169.82 -      {boot_top_a_p boot_bot_a_p}
+    CBOOT_B_P  cmim  14.00     -    - 2  -150.92 -      {boot_top_b_p boot_bot_b_p}
+    MBOFF_B_P  nmos      4  0.13    2 2  -139.64 -      {boost_mid_b_p open_b vss vss}
+    MBOFFC_B_P nmos      4  0.13    2 2  -136.58 -      {boost_b_p vdd boost_mid_b_p vss}
+    MBGND_B_P  nmos      1  0.13    1 2  -133.78 -      {boot_bot_b_p open_b_late vss vss}
+    MBXG_B_P   nmos    0.5  0.13    1 2  -131.23 -      {boot_x_b_p boost_b_p boot_bot_b_p vss}
+    MBXDN_B_P  nmos      2  0.13    1 2  -128.68 -      {boot_x_b_p gate_b boot_bot_b_p vss}
+    MBXUP_B_P  pmos    0.5  0.13    1 2  -125.93 -      {boot_x_b_p gate_b vdd vdd}
+    MBPASS_B_P pmos      4  0.13    1 2  -122.68 -      {boost_b_p boot_x_b_p boot_top_b_p boot_top_b_p}
+    MBCHG_B_P  pmos      1  0.13    1 2  -120.25 -      {boot_top_b_p boost_b_p vdd boot_top_b_p}
+    MBIN_B_P   nmos      3  0.13    1 2  -117.50 -      {out_p boost_b_p boot_bot_b_p vss}
     # feedthrough dummy
-    MDUM_B_P   nmos      4  0.13    4 2  -111.12 -      {out_n vss topb_p vss}
-    MSW_B_P    nmos      4  0.13    4 2  -107.04 -      {out_p boost_b_p topb_p vss}
+    MDUM_B_P   nmos      4  0.13    4 2  -114.18 -      {out_n vss topb_p vss}
+    MSW_B_P    nmos      4  0.13    4 2  -110.10 -      {out_p boost_b_p topb_p vss}
+    # B's plate reset device, on the clk device of row 1
+    MRSTK_B_P  nmos      5  0.13    2 2  -106.53 -      {stk_p rst_b topb_p vss}
     CHOLD_P    cmim   8.00     -    - 2   -98.25 -      {hold_p vss}
     CBOOT_P    cmim  16.00     -    - 2   -81.35 -      {boot_top_p boot_bot_p}
     MPLATE1    pmos      1  0.13    1 2   -69.03 -      {late_1 window_n vdd vdd}
@@ -200,20 +224,21 @@ set devices {
     MNLSELBF   nmos    0.5  0.13    1 2    69.02 -      {sel_b_x clk sel_b_fb vss}
     CBOOT_N    cmim  16.00     -    - 2    81.35 mirror {boot_top_n boot_bot_n}
     CHOLD_N    cmim   8.00     -    - 2    98.25 mirror {hold_n vss}
-    MSW_B_N    nmos      4  0.13    4 2   107.04 mirror {out_n boost_b_n topb_n vss}
+    MRSTK_B_N  nmos      5  0.13    2 2   106.53 mirror {stk_n rst_b topb_n vss}
+    MSW_B_N    nmos      4  0.13    4 2   110.10 mirror {out_n boost_b_n topb_n vss}
     # feedthrough dummy
-    MDUM_B_N   nmos      4  0.13    4 2   111.12 mirror {out_p vss topb_n vss}
-    MBIN_B_N   nmos      3  0.13    1 2   114.44 mirror {out_n boost_b_n boot_bot_b_n vss}
-    MBCHG_B_N  pmos      1  0.13    1 2   117.19 mirror {boot_top_b_n boost_b_n vdd boot_top_b_n}
-    MBPASS_B_N pmos      4  0.13    1 2   119.62 mirror {boost_b_n boot_x_b_n boot_top_b_n boot_top_b_n}
-    MBXUP_B_N  pmos    0.5  0.13    1 2   122.87 mirror {boot_x_b_n gate_b vdd vdd}
-    MBXDN_B_N  nmos      2  0.13    1 2   125.62 mirror {boot_x_b_n gate_b boot_bot_b_n vss}
-    MBXG_B_N   nmos    0.5  0.13    1 2   128.17 mirror {boot_x_b_n boost_b_n boot_bot_b_n vss}
-    MBGND_B_N  nmos      1  0.13    1 2   130.72 mirror {boot_bot_b_n open_b_late vss vss}
-    MBOFFC_B_N nmos      4  0.13    2 2   133.52 mirror {boost_b_n vdd boost_mid_b_n vss}
-    MBOFF_B_N  nmos      4  0.13    2 2   136.58 mirror {boost_mid_b_n open_b vss vss}
-    CBOOT_B_N  cmim  14.00     -    - 2   147.86 mirror {boot_top_b_n boot_bot_b_n}
-    CBOOT_A_N  cmim  14.00     -    - 2   166.76 mirror {boot_top_a_n boot_bot_a_n}
+    MDUM_B_N   nmos      4  0.13    4 2   114.18 mirror {out_p vss topb_n vss}
+    MBIN_B_N   nmos      3  0.13    1 2   117.50 mirror {out_n boost_b_n boot_bot_b_n vss}
+    MBCHG_B_N  pmos      1  0.13    1 2   120.25 mirror {boot_top_b_n boost_b_n vdd boot_top_b_n}
+    MBPASS_B_N pmos      4  0.13    1 2   122.68 mirror {boost_b_n boot_x_b_n boot_top_b_n boot_top_b_n}
+    MBXUP_B_N  pmos    0.5  0.13    1 2   125.93 mirror {boot_x_b_n gate_b vdd vdd}
+    MBXDN_B_N  nmos      2  0.13    1 2   128.68 mirror {boot_x_b_n gate_b boot_bot_b_n vss}
+    MBXG_B_N   nmos    0.5  0.13    1 2   131.23 mirror {boot_x_b_n boost_b_n boot_bot_b_n vss}
+    MBGND_B_N  nmos      1  0.13    1 2   133.78 mirror {boot_bot_b_n open_b_late vss vss}
+    MBOFFC_B_N nmos      4  0.13    2 2   136.58 mirror {boost_b_n vdd boost_mid_b_n vss}
+    MBOFF_B_N  nmos      4  0.13    2 2   139.64 mirror {boost_mid_b_n open_b vss vss}
+    CBOOT_B_N  cmim  14.00     -    - 2   150.92 mirror {boot_top_b_n boot_bot_b_n}
+    CBOOT_A_N  cmim  14.00     -    - 2   169.82 mirror {boot_top_a_n boot_bot_a_n}
 }
 set devices [regsub -all -line {^\s*#.*$} $devices {}]
 
@@ -230,10 +255,15 @@ set devices [regsub -all -line {^\s*#.*$} $devices {}]
 # two output tracks lie between phi_r and clk, which move alike for every
 # sample, because a line of one sub-SAR beside one output only gives that
 # sub-SAR an offset of its own.
+#
+# A's boost nodes share the phi_s_b track next to row 1, so that their stubs
+# stay short and A's switch gates carry no more wiring than B's. The plate
+# reset lines, their inputs and the stack nodes lie above the select latch's
+# track, clear of phi_s_b and below the stubs of B's bootstrap nodes.
 set tracks {
     0.8 1.0 {vss}
     0.8 0.2 {phi_s topa_n topa_p}
-    0.8 0.2 {phi_s_b}
+    0.8 0.2 {boost_a_n boost_a_p phi_s_b}
     0.8 0.2 {gate_a}
     0.8 0.2 {phi_r_b}
     0.8 0.2 {window_n}
@@ -249,7 +279,7 @@ set tracks {
     0.8 0.2 {out_n}
     0.8 0.2 {clk}
     0.8 0.2 {boost_mid_a_n boost_mid_a_p open_a_late}
-    0.4 0.2 {boost_a_n boost_a_p rsto_n rsto_p sink_off}
+    0.4 0.2 {rsto_n rsto_p sink_off}
     0.4 0.2 {boot_bot_a_n boot_bot_a_p open_b_late sink_n sink_p}
     0.4 0.2 {boot_top_a_n boot_top_a_p sink_on}
     0.4 0.2 {bias boot_x_a_n boot_x_a_p}
@@ -258,10 +288,16 @@ set tracks {
     0.4 0.2 {rst_1 sink_hold trk_1 vinn vinp win_1}
     0.4 0.2 {boost_n boot_top_p boot_x_p rst_2}
     0.4 0.2 {sel_a sel_a_fb}
+    0.4 0.2 {rst_a}
+    0.4 0.2 {rst_b}
+    0.4 0.2 {sel_a_n}
+    0.4 0.2 {sel_b_n}
+    0.4 0.2 {enr_n stk_n stk_p}
+    0.4 0.2 {rsn_a rsn_b}
     0.4 0.2 {boost_b_p boost_mid_b_n boot_x_b_n en_r en_r_xb en_s en_s_xb sel_a_x sel_b sel_b_fb}
-    0.4 0.2 {boost_mid_b_p boot_top_b_n boot_x_b_p en_r_x en_s_x late_2 sel_b_n}
+    0.4 0.2 {boost_mid_b_p boot_top_b_n boot_x_b_p en_r_x en_s_x late_2}
     0.4 0.2 {boot_bot_b_n boot_bot_b_p clk_l_b late_1 late_3}
-    0.4 0.2 {boost_b_n boot_top_b_p sel_a_n sel_b_x}
+    0.4 0.2 {boost_b_n boot_top_b_p sel_b_x}
     0.8 0.2 {en_r_l}
     0.8 0.2 {en_s_l topb_n topb_p}
     0.8 1.0 {vdd}
@@ -470,6 +506,27 @@ foreach item $stubs {
         cut via4 $x $yt
     }
     lappend reach($net) $x
+}
+
+# A's top plates run on along their track towards the centre, so that they
+# carry as much wiring as B's, whose stubs climb from row 2
+lappend reach(topa_p) -124.0
+lappend reach(topa_n) 124.0
+
+# Nets that share a track must not meet along it
+foreach net [array names reach] {
+    set span($net) [list [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.3}] \
+        [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.3}]]
+}
+foreach a [array names span] {
+    foreach b [array names span] {
+        if {$a < $b && $track($a) == $track($b)
+                && [lindex $span($a) 0] < [lindex $span($b) 1] + 0.4
+                && [lindex $span($b) 0] < [lindex $span($a) 1] + 0.4} {
+            puts "follower: nets $a and $b meet on their track"
+            exit 1
+        }
+    }
 }
 
 # tracks
