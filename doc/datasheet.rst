@@ -53,9 +53,10 @@ The cells and their sizes are listed in the next table.
 Cell           View                          Contents
 =============  ============================  ==============================================
 follower       xschem, drawn in Magic        bootstrapped input switches, 97 fF hold nodes,
-               (22,693 um2)                  NMOS followers 30/0.3 um, sinks, reset
+               (26,136 um2)                  NMOS followers 30/0.3 um, sinks, reset
                                              switches, bootstrapped top-plate switches with
-                                             feedthrough dummies, phase gates, control latches
+                                             feedthrough dummies, top-plate reset stacks,
+                                             phase gates, control latches
 cdac           xschem with wire loads        32, 16, 8, 4, 2, 1 and a dummy unit per side,
                                              unit 1.6 x 1.6 um cap_cmim, NMOS bottom-plate
                                              switches, set-only bit latches with a default
@@ -98,10 +99,10 @@ with times from the rising edge that starts its period 0.
 ==========  ============  =====================================================
 Time (ns)   Phase         Action
 ==========  ============  =====================================================
-0 to 1      reset         Hold node, follower output and, through the closed
-                          top-plate switch, the sub-SAR's top plates are tied
-                          to ground. The bit latches clear and every bottom
-                          plate returns to vref.
+0 to 1      reset         Hold node and follower output are tied to ground,
+                          and the sub-SAR's top plates through a reset stack
+                          of their own that clk releases. The bit latches
+                          clear and every bottom plate returns to vref.
 1 to 2      track         The input switch charges the hold node. The follower
                           charges the empty DAC with its sourcing device alone,
                           and its sink turns on.
@@ -153,7 +154,7 @@ rst_n                                  asynchronous, released away from both
 ==========
 
 The rows of the specification are listed below with their limits and the
-figures of ``.ci/run`` on a clean clone (2026-12-21, commit 7b83eb7), which
+figures of ``.ci/run`` on a clean clone (2026-12-22, commit 8126b6e), which
 runs ``signoff run signoff/channel.toml``. "Extracted" means the drawn follower extracted, with
 the comparator and the cdac on their schematics with estimated wire loads,
 because the drawn comparator decides too late at the slow corners
@@ -174,7 +175,7 @@ that are not met stand in signoff/pending with their best figures.
      - Status
    * - enob_typical
      - >= 5.5 bit at tt
-     - 6.82
+     - 6.62
      -
      -
      -
@@ -182,17 +183,18 @@ that are not met stand in signoff/pending with their best figures.
      - met
    * - enob_corners
      - >= 5.0 bit
-     - 6.82
-     - 5.16
-     - 5.51
-     - 6.64
+     - 6.62
+     - 6.16
+     - 6.42
+     - 5.41
      - extracted, channel
-     - missed at ss_cold and ss_hot with the drawn comparator extracted
-       (3.83 and 4.84 bit, channel bench with the comparator's layout
-       key); met with the comparator's schematic
+     - met with the comparator's schematic; ff_hot loses 1.2 bit to codes
+       at the ends of the DAC's range; with the drawn comparator extracted,
+       before the plate reset, missed at ss_cold and ss_hot (3.83 and
+       4.84 bit, channel bench with the comparator's layout key)
    * - enob_stretch
      - >= 5.8 bit at tt, stretch
-     - 6.82
+     - 6.62
      -
      -
      -
@@ -200,7 +202,7 @@ that are not met stand in signoff/pending with their best figures.
      - met
    * - channel_power
      - <= 2.5 mW at tt
-     - 3.58 (2.15 analog, 1.43 logic)
+     - 3.65 (2.23 analog, 1.42 logic)
      -
      -
      -
@@ -208,13 +210,14 @@ that are not met stand in signoff/pending with their best figures.
      - missed
    * - follower_thd
      - <= -45 dBc
-     - -58.8
-     - -44.9
-     - -50.2
-     - -59.1
+     - -59.2
+     - -50.6
+     - -50.6
+     - -58.9
      - extracted, follower
-     - missed at ss_cold in the follower bench, and failing at ss_hot in
-       the whole channel; the follower bench's figures hold for idle DACs
+     - met with the top plates grounded in reset; the follower bench's
+       figures hold for idle DACs, and the held output in the whole
+       channel was not judged again
    * - comparator_delay
      - <= 0.9 ns at 3 mV
      - 0.426
@@ -235,21 +238,22 @@ that are not met stand in signoff/pending with their best figures.
        extracted, fails it at 0.2 V and below, where bits 5 to 0 are decided
    * - model_sndr
      - >= 34 dB, 3 samples
-     - 38.5 to 41.1 dB
-     - 27.0 to 28.8
-     - 32.5 to 34.6
-     - 33.0 to 39.6
+     - 38.3 to 41.5 dB
+     - 26.4 to 29.6
+     - 33.9 to 37.5
+     - 31.8 to 36.6
      - model, parameters from the extracted follower and the schematic
        comparator and cdac
      - met at tt, missed at the other corners
    * - model_agreement
      - within 0.5 bit at tt
-     - 0.106 bit (-0.007 with the model's noise)
+     - 0.508 bit (0.436 with the model's noise)
      -
      -
      -
      - model against extracted, agreement
-     - met
+     - missed since the top plates are grounded in reset (0.106 bit
+       before)
    * - logic_code_errors
      - 0
      - 0 of 4096
@@ -308,26 +312,34 @@ listed next.
      - Status
    * - top_plate_open
      - <= 0.9 ns
-     - 0.494
-     - 0.812
-     - 0.876
-     - 0.338
+     - 0.502
+     - 0.822
+     - 0.888
+     - 0.344
      - extracted, phases
+     - met
+   * - top_plate_reset
+     - <= 1.5 mV
+     - 0.078
+     - 0.540
+     - 0.687
+     - 0.059
+     - extracted, phases, difference of the two plates at the end of reset
      - met
    * - sink_headroom
      - >= 0.95
      - 0.898
-     - 0.871
-     - 0.896
-     - 0.845
+     - 0.863
+     - 0.893
+     - 0.844
      - extracted, follower
      - missed
    * - reference_error
      - <= 1.5 mV
-     - 1.87
-     - 4.18
-     - 3.02
-     - 2.74
+     - 2.49
+     - 3.29
+     - 6.01
+     - 2.29
      - extracted, channel
      - missed
    * - subsar_bit_errors
@@ -369,21 +381,27 @@ corner (``.ci/run``, model bench).
 ======================================  ========  ========  ========  ========
 Parameter (sample 1)                    tt        ss_cold   ss_hot    ff_hot
 ======================================  ========  ========  ========  ========
-DAC attenuation k                       0.753     0.756     0.753     0.740
-follower gain, A / B                    0.831 /   0.728 /   0.749 /   0.829 /
-                                        0.830     0.685     0.750     0.826
-follower offset, A / B (mV)             -4.7 /    -8.2 /    -2.6 /    -9.9 /
-                                        -3.9      -7.3      -0.9      -8.7
-follower, 1/2 to 9/10 of held (ps)      134       159       323       108
-top-plate opening after sample (ns)     0.49      0.82      0.91      0.34
-share of previous sample, A / B         0.001 /   0.172 /   0.075 /   0.001 /
-                                        0.001     0.046     0.001     0.001
-kT/C on the held difference (uV rms)    301       250       308       328
+DAC attenuation k                       0.716     0.721     0.718     0.703
+follower gain, A / B                    0.829 /   0.656 /   0.757 /   0.825 /
+                                        0.830     0.625     0.756     0.825
+follower offset, A / B (mV)             -5.3 /    -0.7 /    0.0 /     -10.2 /
+                                        -4.1      -3.7      -0.2      -8.6
+follower, 1/2 to 9/10 of held (ps)      126       85        179       103
+top-plate opening after sample (ns)     0.51      0.83      0.92      0.35
+share of previous sample, A / B         0.000 /   0.122 /   0.051 /   0.000 /
+                                        0.000     0.000     0.000     0.000
+kT/C on the held difference (uV rms)    300       237       310       327
 comparator offset, A / B (mV)           0.23 /    0.70 /    0.23 /    0.70 /
                                         3.52      1.17      2.11      6.33
 comparator noise (uV rms, .noise)       187       151       193       306
 comparator resolution (uV)              < 0.01    1763      905       < 0.01
 ======================================  ========  ========  ========  ========
+
+The model bench's follower run still finds a share of the previous sample on
+A at the slow corners, and A and B gains 5 % apart at ss_cold, where the
+channel's own records show A and B within 0.1 % of each other (design
+notes, note 29).
+The cause in that run was not found, and model_sndr stays missed there.
 
 5. Main curves
 ==============
@@ -392,8 +410,9 @@ The curves below are drawn by ``make curves`` (scripts/plots.py) from the
 runs named under each, and the layout pictures by ``make pictures``.
 
 The output spectrum of the channel on transistors at tt is shown first, from
-the 32-point record of the channel bench (``.ci/run``, the run of section 4, drawn follower
-extracted, comparator and cdac on their schematics). The tone lies in bin
+the 32-point record of the channel bench (``.ci/run`` on 7b83eb7, before the
+top plates were grounded in reset, drawn follower extracted, comparator and
+cdac on their schematics), not drawn again since. The tone lies in bin
 15 at 58.59 MHz.
 
 .. image:: images/spectrum_tt.png
@@ -401,10 +420,10 @@ extracted, comparator and cdac on their schematics). The tone lies in bin
 
 The model's SNDR against input frequency at every corner follows, with the
 parameters of mismatch sample 1 of each corner (``make model-sweep``, 1024
-points). At ss_cold and ss_hot each held sample keeps a share of its
-sub-SAR's previous one, because the top plates are not emptied in reset at
-the slow corners, so the SNDR falls towards fs/4, where successive samples
-of one sub-SAR differ most.
+points), drawn before the top plates were grounded in reset (design notes,
+note 29) and not drawn again since. At ss_cold and ss_hot each held sample
+then kept a share of its sub-SAR's previous one, so the SNDR falls towards
+fs/4, where successive samples of one sub-SAR differ most.
 
 .. image:: images/model_sndr.png
    :width: 480
@@ -417,7 +436,7 @@ loads). The dashed line is the 0.9 ns of the specification.
 .. image:: images/comparator_delay.png
    :width: 480
 
-The two drawn cells are shown last, the follower (22,693 um2) on the left and
+The two drawn cells are shown last, the follower (26,136 um2) on the left and
 the comparator (2,585 um2) on the right. The channel simulates the extracted
 follower, and the comparator's schematic with its wire loads.
 
@@ -440,7 +459,7 @@ printed by their authors. One channel of the 65 nm dynamic-follower design spend
 Design                                          Process  Rate       Power  ENOB   FoM
                                                                     (mW)   (bit)  (fJ/step)
 ==============================================  =======  =========  =====  =====  =========
-this channel, tt, transistors                   130 nm   125 MS/s   3.58   6.82   253
+this channel, tt, transistors                   130 nm   125 MS/s   3.65   6.62   297
 dynamic-follower TI-SAR, 8 ch. (Akita)          65 nm    1.5 GS/s   36     6.3    300
 reconfigurable TI-ADC (Cheng)                   90 nm    1.1 GS/s   46     6.52   460
 TI-ADC (Louwsma)                                130 nm   1.35 GS/s  175    7.7    600
@@ -452,7 +471,7 @@ Toshiba Review article cited in section 1), C. H. Cheng et al. (VLSI
 Symposium 2007), S. M. Louwsma et al. (VLSI Symposium 2007) and S.-W. M. Chen
 and R. W. Brodersen (ISSCC 2006).
 
-The logic is 1.43 mW, or 40 %, of the channel's power, because every register
+The logic is 1.42 mW, or 39 %, of the channel's power, because every register
 clocks at the 500 MHz bit rate. The asynchronous SAR reaches its 5.3 bit at
 300 MS/s, and its figure of merit is given as printed.
 
@@ -501,13 +520,14 @@ about 0.56 kohm, which puts a pole near 0.15 ns on each switched capacitor.
 
 The follower has the 1 ns hold phase to settle before its top-plate switch
 opens. The model bench's follower run measures the time its output takes from
-1/2 to 9/10 of the held value in track: 134 ps at tt, 159 ps at ss_cold,
-323 ps at ss_hot and 108 ps at ff_hot, and the top-plate switch opens 0.49,
-0.82, 0.91 and 0.34 ns after the sampling edge (mismatch sample 1 of each
-corner). At ss_cold the differential output is still up to 25.9 mV from its
-settled value when the switch starts to open (follower bench, extracted),
-where THD reads -44.9 dBc, and the plates keep up to 17 % of the previous
-sample at the slow corners because they are not emptied in reset.
+1/2 to 9/10 of the held value in track: 126 ps at tt, 85 ps at ss_cold,
+179 ps at ss_hot and 103 ps at ff_hot, and the top-plate switch opens 0.51,
+0.83, 0.92 and 0.35 ns after the sampling edge (mismatch sample 1 of each
+corner). At ss_cold the differential output is still
+up to 23.7 mV from its settled value when the switch starts to open
+(follower bench, extracted), where THD now reads -50.6 dBc with the plates
+grounded in reset, against -44.9 dBc when they kept up to 17 % of the
+previous sample.
 
 A faster channel would therefore need a faster comparator at ss_cold before
 anything else, and then a faster bit loop.

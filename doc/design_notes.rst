@@ -1114,6 +1114,16 @@ with the slow corner's 0.800 ns and ss_high_cold with the fast corner's
 retimes it closes, and both delays are well inside that period. No crossing
 was run with the other delay.
 
+After the plate reset of note 29, only the phases bench was run again at the
+four crossings, each deck a copy of a run folder of the present design with
+its corner set by hand and run once in ngspice, in folders outside the
+repository that are not kept. It opened the top plates 0.500, 0.486, 0.818
+and 0.345 ns after the sampling edge at ff_low_hot, ss_high_cold,
+ss_cold_bcs and ff_hot_wcs, and left the two plates within 0.089, 0.067,
+0.431 and 0.059 mV of each other at the end of reset. The follower, channel,
+comparator, loop and sub-SAR benches were not run again at the crossings, so
+follower_thd at ss_cold_bcs is not known for the present design.
+
 29. Top plates grounded in reset, drawn
 =======================================
 
@@ -1201,7 +1211,10 @@ changes sign once over the record. The cdac's reference switches are NMOS
 devices with about 0.6 V of gate drive at ss_cold, which makes them a likely
 cause, but they were not simulated apart, and the dependence was not
 explained. vref stays at 0.47 V, and the range at ff_hot stays open
-(dac-range in signoff/pending).
+(dac-range in signoff/pending). In the present drawing, a copy of the
+channel deck at ff_hot with vref set to 0.49 V by hand reads 62.5 LSB and
+6.71 bit; the follower bench at ss_cold with 0.49 V was started but had not
+finished when this was written.
 
 The present drawing was run with ``signoff sim signoff/channel.toml phases
 --corner C`` (runs build/signoff/v9_phases) and ``signoff sim
@@ -1232,3 +1245,11 @@ grounded plates draw more charge from vref when their bottom plates return
 to it. The analog power at tt rises from 2.15 to 2.23 mW. The follower grows
 from 22,693 to 26,136 um2. The comparator bench at ss_cold still decides its
 0.5 mV case 0.93 ns after the falling edge and withholds its delay.
+
+In ``.ci/run`` on a clean clone of 8126b6e, the commit of this drawing, the
+benches above gave the same figures, and model_agreement failed: the model
+read 7.132 bit at tt against the channel's 6.624 bit, a gap of 0.508 bit
+against 0.5 (0.106 bit before the plate reset). The channel's tt codes now
+reach 0, and its ENOB fell by 0.2 bit while the model's rose. Whether the gap
+comes from the range was not checked, and the row is listed in
+signoff/pending.

@@ -149,8 +149,9 @@ set devices {
     MBOFFC_A_N nmos      4  0.13    2 1   185.22 mirror {boost_a_n vdd boost_mid_a_n vss}
     MBOFF_A_N  nmos      4  0.13    2 1   188.28 mirror {boost_mid_a_n open_a vss vss}
     MCOA_N     nmos      2   1.0    1 1   191.52 mirror {vss open_a vss vss}
-    # plate reset lines: rst_a and rst_b are high while clk is high in the
-    # reset of their own sub-SAR, from the latched select and en_r
+    # plate reset lines: rst_a and rst_b are high through the reset period of
+    # their own sub-SAR, settled from the latched select and en_r while clk
+    # is low before it
     MPENR      pmos      2  0.13    1 2  -205.73 -      {enr_n en_r_l vdd vdd}
     MNENR      nmos      1  0.13    1 2  -202.98 -      {enr_n en_r_l vss vss}
     MNRSB2     nmos      2  0.13    1 2  -200.23 -      {rst_b enr_n vss vss}

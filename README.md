@@ -23,19 +23,19 @@ biela-track is one channel of a time-interleaved SAR ADC on IHP SG13G2. It resol
 
 The tables below hold the specification's rows with the best figure found so far. Each figure names the run that made it and whether it comes from the schematic, the extracted layout or the model. Rows that are not met stand in `signoff/pending`, with the cells not finished yet. The datasheet, `doc/datasheet.rst`, gives the same figures with the main curves.
 
-The follower is drawn (`layout/follower.tcl`), and every channel bench simulates its extracted netlist. The comparator is drawn too (`layout/comparator.tcl`), but the drawn comparator decides nothing within the low phase at ss_cold and ss_hot, so the channel still simulates the comparator's schematic with its estimated wire loads. The cdac stays a schematic with its wire loads. "Extracted" below therefore means the extracted follower with the schematic comparator and cdac, and the specification's extracted rows stay open. The figures come from `signoff run signoff/channel.toml` in `.ci/run` on a clean clone (2026-12-21, commit 7b83eb7).
+The follower is drawn (`layout/follower.tcl`), and every channel bench simulates its extracted netlist. The comparator is drawn too (`layout/comparator.tcl`), but the drawn comparator decides nothing within the low phase at ss_cold and ss_hot, so the channel still simulates the comparator's schematic with its estimated wire loads. The cdac stays a schematic with its wire loads. "Extracted" below therefore means the extracted follower with the schematic comparator and cdac, and the specification's extracted rows stay open. The figures come from `signoff run signoff/channel.toml` in `.ci/run` on a clean clone (2026-12-22, commit 8126b6e).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
-| enob_typical | >= 5.5 bit at tt | 6.82 | | | | extracted follower, channel bench | met |
-| enob_corners | >= 5.0 bit | 6.82 | 5.16 | 5.51 | 6.64 | extracted follower, channel bench | missed at ss_cold and ss_hot with the drawn comparator extracted (3.83 and 4.84 bit, channel bench with the comparator's layout key); met with the comparator's schematic, pending as extracted-channel |
-| enob_stretch | >= 5.8 bit at tt (stretch) | 6.82 | | | | extracted follower, channel bench | met |
-| channel_power | <= 2.5 mW at tt | 3.58 | | | | extracted follower: 2.15 mW analog plus 1.43 mW for the routed logic from report_power on its database with clock tree and parasitics | missed, pending |
-| follower_thd | <= -45 dBc | -58.8 | -44.9 | -50.2 | -59.1 | extracted, follower bench | missed at ss_cold in the follower bench, and failing at ss_hot in the whole channel; the follower bench's figures hold for idle DACs, pending |
+| enob_typical | >= 5.5 bit at tt | 6.62 | | | | extracted follower, channel bench | met |
+| enob_corners | >= 5.0 bit | 6.62 | 6.16 | 6.42 | 5.41 | extracted follower, channel bench | met with the comparator's schematic; ff_hot loses 1.2 bit to codes at the ends of the DAC's range (dac-range); with the drawn comparator extracted, before the plate reset, missed at ss_cold and ss_hot (3.83 and 4.84 bit, channel bench with the comparator's layout key), pending as extracted-channel |
+| enob_stretch | >= 5.8 bit at tt (stretch) | 6.62 | | | | extracted follower, channel bench | met |
+| channel_power | <= 2.5 mW at tt | 3.65 | | | | extracted follower: 2.23 mW analog plus 1.42 mW for the routed logic from report_power on its database with clock tree and parasitics | missed, pending |
+| follower_thd | <= -45 dBc | -59.2 | -50.6 | -50.6 | -58.9 | extracted, follower bench | met with the top plates grounded in reset; the follower bench's figures hold for idle DACs, and the held output in the whole channel was not judged again |
 | comparator_delay | <= 0.9 ns | 0.426 | 0.805 | 0.722 | 0.285 | schematic with wire loads, each corner's own common-mode range, comparator bench | withheld at ss_cold, where the bench's 0.5 mV case decides too late for its bit latch, pending |
 | comparator_offset | sigma <= 4.0 mV, 50 samples at tt | 3.16 | | | | schematic with wire loads, offset bench | met on the schematic at 0.3 V common mode; the drawn comparator, extracted, fails it at 0.2 V and below, where bits 5 to 0 are decided, pending as layout-comparator and extracted-channel |
-| model_sndr | >= 34 dB, 3 samples | 38.5 to 41.1 | 27.0 to 28.8 | 32.5 to 34.6 | 33.0 to 39.6 | model, parameters from block runs (extracted follower, schematic comparator and cdac), model bench | met at tt only, pending |
-| model_agreement | within 0.5 bit at tt | 0.106 | | | | model against the extracted channel, model's noise off (-0.007 bit with it on), agreement bench | met |
+| model_sndr | >= 34 dB, 3 samples | 38.3 to 41.5 | 26.4 to 29.6 | 33.9 to 37.5 | 31.8 to 36.6 | model, parameters from block runs (extracted follower, schematic comparator and cdac), model bench | met at tt only, pending |
+| model_agreement | within 0.5 bit at tt | 0.508 | | | | model against the extracted channel, model's noise off (0.436 bit with it on), agreement bench | missed since the plate reset (0.106 bit before), pending |
 | logic_code_errors | 0 | 0 of 4096 | | | | RTL around the model, logic bench | met |
 | logic_reset_unknowns | 0 | 0 | | | | RTL and synthesised netlist in Icarus, reset bench | met |
 | logic_setup_slack | >= 0 ns | 0.230 slow, 0.468 fast | | | | routed logic, flow bench | met |
@@ -46,19 +46,20 @@ Rows of the project's own configuration, from the design reviews:
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
-| top_plate_open | <= 0.9 ns | 0.494 | 0.812 | 0.876 | 0.338 | extracted, phases bench | met |
-| sink_headroom | >= 0.95 | 0.898 | 0.871 | 0.896 | 0.845 | extracted, follower bench | missed, pending |
-| reference_error | <= 1.5 mV | 1.87 | 4.18 | 3.02 | 2.74 | extracted follower, channel bench | missed, pending |
+| top_plate_open | <= 0.9 ns | 0.502 | 0.822 | 0.888 | 0.344 | extracted, phases bench | met |
+| top_plate_reset | <= 1.5 mV | 0.078 | 0.540 | 0.687 | 0.059 | extracted, phases bench, difference of the two plates at the end of reset | met |
+| sink_headroom | >= 0.95 | 0.898 | 0.863 | 0.893 | 0.844 | extracted, follower bench | missed, pending |
+| reference_error | <= 1.5 mV | 2.49 | 3.29 | 6.01 | 2.29 | extracted follower, channel bench | missed, pending |
 | subsar_bit_errors | 0 | 0 | 0 | 0 | 0 | schematic, 192 cases at every corner, subsar bench | met |
 
 The drawn cells have configurations of their own, `signoff/follower.toml` and `signoff/comparator.toml`, each with the four corners and one row on the block alone.
 
 | cell | DRC | LVS | row | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|---|
-| follower (22,693 um2) | clean | match | follower_open <= 0.9 ns | 0.494 | 0.813 | 0.876 | 0.338 | signed off (SIGNOFF PASS) |
+| follower (26,136 um2) | clean | match | follower_open <= 0.9 ns | 0.502 | 0.824 | 0.889 | 0.343 | signed off (SIGNOFF PASS) |
 | comparator (2,585 um2) | clean | devices matched by netgen, refused while the schematic keeps its wire loads | block_delay <= 0.9 ns, 3 mV of both signs | 0.537 | none | none | 0.359 | open, pending |
 
-Each top-plate switch of the follower has an always-off dummy of the same drawing beside it, fed from the other output, so the feedthrough of the follower outputs into the floating top plates cancels between the two sides (design notes, note 15). The dummies' load slows the follower's settling, and the top plates are not grounded in reset at ss_cold and ss_hot. follower_thd is therefore -44.9 dBc at ss_cold in the follower bench, whose DACs stay idle, and the held output fails it at ss_hot in the whole channel. A drawn reset device on each plate grounds them and gives -51.0 dBc at ss_cold, but with it the comparator bench's operating point failed at ss_cold and the held peak at ff_hot passed the DAC's range, so it is not in the design yet. A reset stack released by clk, tried in the extracted netlist, read -47.9 dBc at ss_cold, but it is not drawn (note 22). The same plates keep up to 17 % of the previous sample at the slow corners, which with a 6 % gain difference between A and B takes the model's SNDR at ss_cold to 27 to 29 dB. The transistor channel itself reads 32.2 to 32.8 dB there (note 25). With the drawn comparator extracted as well, the channel reads 6.31, 3.83, 4.84 and 6.51 bit at tt, ss_cold, ss_hot and ff_hot, because the drawn comparator decides late at the slow corners (note 13). The logic with its clock tree draws 1.43 mW at tt, and three attempts at the analog power saved at most 0.16 mW (note 20). The cdac's default pulse lasts 0.18 ns at the slow corners against the plan's 0.1 ns (note 21). With A's top-plate opening 29 ps after B's, the bin-1 spur reads -48.7 dBc against -55 dBc, but it reads -49.5 dBc without the skew as well, from a 0.7 % gain mismatch between A and B (note 24). `make crossed` runs the crossings of the ranges outside CI (note 28). Every block works there, enob_corners holds with 5.22 bit at its worst, ss with bcs passives, and follower_thd reads -43.0 dBc at that crossing. The comparator bench withholds its delay there as at ss_cold, and sink_headroom and reference_error are missed at every crossing, as at the locked corners. Each of these stands in its pending row.
+Each top-plate switch of the follower has an always-off dummy of the same drawing beside it, fed from the other output, so the feedthrough of the follower outputs into the floating top plates cancels between the two sides (design notes, note 15). Each top plate is now grounded in its sub-SAR's reset by a drawn stack: a plate device on a reset line of its own sub-SAR, in series with a device on clk that lets go when clk falls (note 29). The plates no longer keep the previous sample at the slow corners, follower_thd is met at every corner (-50.6 dBc at ss_cold and ss_hot in the follower bench, whose DACs stay idle), the two plates end the reset within 0.7 mV of each other (top_plate_reset), and the channel gains about a bit at ss_cold and ss_hot. Without the memory, A's and B's held gains parted at the slow corners, so A's boost nodes moved next to row 1, two MOS loads on open_a make A open with B, and A's plate tracks carry as much wiring as B's; the two sub-SARs' amplitudes now agree within 0.7 % at every corner. The plate devices add about 10 fF to each plate, so the held peak now reaches the ends of the DAC's range at ff_hot, where ENOB falls from 6.64 to 5.41 bit. A higher vref clears the range but cost THD at ss_cold in the follower bench, so vref stays at 0.47 V and the range stands in `signoff/pending` as dac-range. With the drawn comparator extracted as well, before the plate reset, the channel read 6.31, 3.83, 4.84 and 6.51 bit at tt, ss_cold, ss_hot and ff_hot, because the drawn comparator decides late at the slow corners (note 13). The logic with its clock tree draws 1.42 mW at tt, and three attempts at the analog power saved at most 0.16 mW (note 20). The cdac's default pulse lasts 0.18 ns at the slow corners against the plan's 0.1 ns (note 21). Before the plate reset, with A's top-plate opening 29 ps after B's, the bin-1 spur read -48.7 dBc against -55 dBc, but it read -49.5 dBc without the skew as well, from a 0.7 % gain mismatch between A and B (note 24); the channel now reads -53.0 dBc at tt without skew, and the skewed run was not repeated. `make crossed` runs the crossings of the ranges outside CI (note 28). Before the plate reset every block worked there, enob_corners held with 5.22 bit at its worst, ss with bcs passives, follower_thd read -43.0 dBc at that crossing, the comparator bench withheld its delay there as at ss_cold, and sink_headroom and reference_error were missed at every crossing. With the plate reset only the phases bench was run again at the four crossings: the plates open by 0.818 ns at worst and end the reset within 0.43 mV of each other. model_agreement now misses by 0.008 bit at tt (0.508 bit), and stands in `signoff/pending` with the other open rows.
 
 <p><img src="doc/images/follower.png" width="400" alt="follower layout"> <img src="doc/images/comparator.png" width="400" alt="comparator layout"></p>
 
