@@ -1213,8 +1213,8 @@ cause, but they were not simulated apart, and the dependence was not
 explained. vref stays at 0.47 V, and the range at ff_hot stays open
 (dac-range in signoff/pending). In the present drawing, a copy of the
 channel deck at ff_hot with vref set to 0.49 V by hand reads 62.5 LSB and
-6.71 bit; the follower bench at ss_cold with 0.49 V was started but had not
-finished when this was written.
+6.71 bit, but a copy of the follower deck at ss_cold with 0.49 V reads
+-44.09 dBc of THD, so a higher vref still costs follower_thd.
 
 The present drawing was run with ``signoff sim signoff/channel.toml phases
 --corner C`` (runs build/signoff/v9_phases) and ``signoff sim
