@@ -1114,15 +1114,21 @@ with the slow corner's 0.800 ns and ss_high_cold with the fast corner's
 retimes it closes, and both delays are well inside that period. No crossing
 was run with the other delay.
 
-After the plate reset of note 29, only the phases bench was run again at the
-four crossings, each deck a copy of a run folder of the present design with
-its corner set by hand and run once in ngspice, in folders outside the
-repository that are not kept. It opened the top plates 0.500, 0.486, 0.818
-and 0.345 ns after the sampling edge at ff_low_hot, ss_high_cold,
-ss_cold_bcs and ff_hot_wcs, and left the two plates within 0.089, 0.067,
-0.431 and 0.059 mV of each other at the end of reset. The follower, channel,
-comparator, loop and sub-SAR benches were not run again at the crossings, so
-follower_thd at ss_cold_bcs is not known for the present design.
+After the plate reset of note 29, some benches were run again at the
+crossings, each deck a copy of a run folder of the present design with its
+corner set by hand and run once in ngspice, in folders outside the
+repository that are not kept. The phases bench opened the top plates 0.500,
+0.486, 0.818 and 0.345 ns after the sampling edge at ff_low_hot,
+ss_high_cold, ss_cold_bcs and ff_hot_wcs, and left the two plates within
+0.089, 0.067, 0.431 and 0.059 mV of each other at the end of reset. The
+follower bench read -45.6 dBc of THD and 0.862 of sink share at
+ss_cold_bcs, and -59.3 dBc and 0.919 at ff_low_hot. The channel at
+ss_cold_bcs read 6.36 bit (5.22 before), 50.5 LSB of amplitude and 3.61 mV
+of reference error, with A's and B's amplitudes within 0.5 %. follower_thd
+therefore holds at ss_cold_bcs with 0.6 dB to spare, and sink_headroom and
+reference_error stay missed there. The follower bench was not run at
+ss_high_cold and ff_hot_wcs, the channel only at ss_cold_bcs, and the
+comparator, loop and sub-SAR benches not at all.
 
 29. Top plates grounded in reset, drawn
 =======================================
