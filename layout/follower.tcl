@@ -514,7 +514,8 @@ foreach item $stubs {
 lappend reach(topa_p) -124.0
 lappend reach(topa_n) 124.0
 
-# Nets that share a track must not meet along it
+# Each net's extent along its track. Nets that share a track must not meet
+# along it.
 foreach net [array names reach] {
     set span($net) [list [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.3}] \
         [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.3}]]
@@ -532,8 +533,7 @@ foreach a [array names span] {
 
 # tracks
 foreach net [array names reach] {
-    set low [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.3}]
-    set high [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.3}]
+    lassign $span($net) low high
     set half [expr {$track_width($net) / 2}]
     rect metal4 $low [expr {$track($net) - $half}] $high [expr {$track($net) + $half}]
     set label_x($net) [expr {$low + 0.15}]
