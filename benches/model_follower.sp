@@ -8,7 +8,7 @@
 * (10 to 34 ns) and -2 vstep on their next two (42 to 66 ns), into both
 * cdacs. The clock, enables and nodesets are those of the follower benches,
 * which skip A's first track because its sample comes from the operating
-* point.
+* point. The mean common mode of the held samples goes to the imbalance run.
 
 .param vcm     = 0.8
 .param vstep   = 0.15
@@ -122,6 +122,8 @@ tran 100p 67.2n 0 50p
 let held_a = v(topa_p) - v(topa_n)
 let held_b = v(topb_p) - v(topb_n)
 let output = v(x1.out_p) - v(x1.out_n)
+let common_a = (v(topa_p) + v(topa_n)) / 2
+let common_b = (v(topb_p) + v(topb_n)) / 2
 set failed = 0
 
 * Samples of B and A in turn at the rising edges from 10 ns to 66 ns. Each
@@ -129,6 +131,7 @@ set failed = 0
 * every corner.
 let held = vector(8)
 let opening = 0
+let common = 0
 let rise = 0
 let index = 0
 foreach time 9.5n 17.5n 25.5n 33.5n 41.5n 49.5n 57.5n 65.5n
@@ -140,10 +143,12 @@ foreach time 9.5n 17.5n 25.5n 33.5n 41.5n 49.5n 57.5n 65.5n
   let opened_n = -1
   if index % 2 = 0
     meas tran value find held_b at=$&read
+    meas tran level find common_b at=$&read
     meas tran opened_p when v(x1.boost_b_p)=$&half fall=1 td=$&edge
     meas tran opened_n when v(x1.boost_b_n)=$&half fall=1 td=$&edge
   else
     meas tran value find held_a at=$&read
+    meas tran level find common_a at=$&read
     meas tran opened_p when v(x1.boost_a_p)=$&half fall=1 td=$&edge
     meas tran opened_n when v(x1.boost_a_n)=$&half fall=1 td=$&edge
   end
@@ -152,6 +157,7 @@ foreach time 9.5n 17.5n 25.5n 33.5n 41.5n 49.5n 57.5n 65.5n
     set failed = 1
   end
   let held[index] = value
+  let common = common + level / 8
   let opening = opening + (max(opened_p, opened_n) - edge) / 8
 
   * The output charges from its reset level through track; half and nine
@@ -208,6 +214,7 @@ if $failed = 0
   echo "reset_memory_a = $&memory_a"
   echo "reset_memory_b = $&memory_b"
   echo "dac_attenuation = $&attenuation"
+  echo "held_common_v = $&common"
 else
   echo "error: follower figures withheld"
 end

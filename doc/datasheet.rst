@@ -238,22 +238,23 @@ that are not met stand in signoff/pending with their best figures.
        extracted, fails it at 0.2 V and below, where bits 5 to 0 are decided
    * - model_sndr
      - >= 34 dB, 3 samples
-     - 38.3 to 41.5 dB
-     - 26.4 to 29.6
-     - 33.9 to 37.5
-     - 31.8 to 36.6
+     - 37.8 to 40.6 dB
+     - withheld
+     - not run
+     - withheld at samples 1 and 2
      - model, parameters from the extracted follower and the schematic
-       comparator and cdac
-     - met at tt, missed at the other corners
+       comparator and cdac (signoff sim runs build/signoff/mod2 and mod1)
+     - met at tt; the imbalance run refuses its figure at ss_cold and
+       ff_hot
    * - model_agreement
      - within 0.5 bit at tt
-     - 0.508 bit (0.436 with the model's noise)
+     - 0.290 bit (0.314 with the model's noise)
      -
      -
      -
-     - model against extracted, agreement
-     - missed since the top plates are grounded in reset (0.106 bit
-       before)
+     - model against extracted, agreement (signoff sim run
+       build/signoff/agr1)
+     - met with the comparator's lean in the model
    * - logic_code_errors
      - 0
      - 0 of 4096
@@ -368,12 +369,16 @@ opening delay) with kT/C noise added, h is the same sub-SAR's previous held
 sample and m the share of it left after reset. Each falling edge with the
 sub-SAR enabled compares the residue, the held value less vref k 2^(i-1)/64
 for every switched bit i, with that comparator's offset and a seeded noise,
-and sets the pointed bit on one side. A residue under the comparator's
-resolution stores the n side, as the default pulse does. The model bench
+and sets the pointed bit on one side. The comparator's threshold leans
+towards the side already switched, by comparator_imbalance times the weight
+switched on the n side less the p side, over 64. A residue under the
+comparator's resolution stores the n side, as the default pulse does. The model bench
 takes every parameter from short block runs at the corner and mismatch
 sample (benches/model.tcl): both comparators' offsets by trim search, their
 decision times, the follower's gain, offset, settling and memory into both
-cdacs, and the comparator's input-referred noise, which is an estimate from
+cdacs, the lean from bit 3's threshold after bits 6 to 4 went to either
+side on the drawn follower's plates, and the comparator's input-referred
+noise, which is an estimate from
 .noise, because ngspice has no periodic noise analysis. The parameters of
 the model runs above are listed below for mismatch sample 1 of each
 corner (``.ci/run``, model bench).
@@ -396,6 +401,14 @@ comparator offset, A / B (mV)           0.23 /    0.70 /    0.23 /    0.70 /
 comparator noise (uV rms, .noise)       187       151       193       306
 comparator resolution (uV)              < 0.01    1763      905       < 0.01
 ======================================  ========  ========  ========  ========
+
+The lean was added after the run of that table. The model bench at tt reads
+2.33 to 2.39 mV over the three samples (``signoff sim signoff/channel.toml
+model --corner tt``, run build/signoff/mod2). An earlier form of the run,
+without its check of the lean, failed at ss_cold and read -29.9, -27.2 and
+-5.5 mV at ff_hot (run build/signoff/mod1); the present form refuses a lean
+of an LSB or more, which takes out ff_hot samples 1 and 2 (design notes,
+note 30).
 
 The model bench's follower run still finds a share of the previous sample on
 A at the slow corners, and A and B gains 5 % apart at ss_cold, where the

@@ -1259,3 +1259,87 @@ against 0.5 (0.106 bit before the plate reset). The channel's tt codes now
 reach 0, and its ENOB fell by 0.2 bit while the model's rose. Whether the gap
 comes from the range was not checked, and the row is listed in
 signoff/pending.
+
+30. Model against the channel at typical
+========================================
+
+After the plate reset of note 29 the agreement bench read the model at
+7.132 bit and the channel at 6.624 bit at tt, a gap of 0.508 bit against
+0.5. Its channel run and block runs were repeated
+(``signoff sim signoff/channel.toml agreement --corner tt``, run
+build/signoff/agr0) and gave the same figures. A copy of the channel deck
+that also saves the top plates, both sub-SARs' references and the clock was
+run once outside the repository, and it gave the same 32 codes.
+
+A straight-line fit of each sub-SAR's 16 codes to the inputs that the model
+samples gives A a gain of 0.8321 and an offset of -4.43 mV and B 0.8365
+and -2.75 mV, against the block runs' 0.8296 and -4.58 mV and 0.8297 and
+-3.55 mV, but it leaves 2.5 LSB rms, because the channel samples later than
+the model does. The saved plates show four differences.
+
+* Each held sample is the input 142.5 ps after the model's sampling edge,
+  about where the channel's clock buffer output crosses mid-supply. With
+  that delay the code fits leave 0.36 and 0.28 LSB rms.
+* The held gains are 0.8311 and 0.8320, 0.18 % and 0.28 % above the block
+  runs', and the held offsets -4.50 and -3.56 mV, within 0.08 mV of them.
+* vref_a and vref_b sit 1.34 mV below 0.47 V on average at the falling
+  edges, which enlarges every code by 0.29 %.
+* Of A's and B's 224 decisions, five go against the sign of the residue on
+  the plates at their falling edge, on residues of 0.26 to 1.36 mV, and
+  each goes to the side on which the earlier bits of that conversion
+  switched more weight. A threshold of k (Wn - Wp) / 64, with Wn and Wp
+  the weights already switched on each side, separates every decision of A
+  for k between 1.55 and 1.81 mV and every decision of B for k above
+  0.83 mV.
+
+In a copy of the model the first three together moved its ENOB on this
+record from 7.132 to 7.061 bit, and the codes then differed from the
+channel's in those five places only. The fourth is not in the model, so it
+was added: the decision threshold is the comparator's offset plus
+comparator_imbalance times (Wn - Wp) / 64. In copies of the model, values of
+1.5 to 5 mV gave 6.73 to 7.07 bit on this record.
+
+The new block run, benches/model_imbalance.sp, presets sub-SAR A's plates to
+the follower run's held common mode and lets the sub-SAR decide bits 6 to 4
+with the plates floating, once on each side, and bisects bit 3's threshold.
+It has the drawn follower holding on the plates, sub-SAR B idle on its own
+plates, and the channel's clock buffer and reference switches. Runs of its
+earlier forms and of the bench itself (a copy with its common mode and span
+set by hand), each once at tt, show how much the conditions matter:
+
+================================================  ===========================
+Form of the run (tt)                              bit 3 after 56 of 64 on n
+================================================  ===========================
+plates held by the preset while bits switch       3.75 to 4.0 mV
+the same, 40 fF more on each plate                2.75 to 3.0 mV
+the same, 250 fF on the clock                     3.25 to 3.5 mV
+floating plates, no follower (0.079 V)            above 4.4 mV
+floating plates, drawn follower (the bench)       1.98 mV, -1.97 mV on p
+================================================  ===========================
+
+With 2.26 mV from the bench's 10 ns form (2.26 mV again in the present
+form, run by hand) the agreement bench reads the model at 6.914 bit
+and the gap at 0.290 bit, 0.314 bit with the model's noise (run
+build/signoff/agr1, with a 10 ns case; the bench now gives bit 3 a period
+for its default pulse). The model bench at tt reads 2.33 to 2.39 mV over the
+three mismatch samples and model_sndr 37.8 to 40.6 dB, against 38.3 to
+41.5 dB before (``signoff sim signoff/channel.toml model --corner tt``, run
+build/signoff/mod2).
+
+At ss_cold and ff_hot the run does not stand for the conversion. With a
+10 ns case and no check of the lean (``signoff sim signoff/channel.toml
+model --corner ss_cold,ff_hot``, run build/signoff/mod1) it failed at
+ss_cold, where bit 3 was left to neither side, and read -29.9, -27.2 and
+-5.5 mV at ff_hot. Debug copies of the present form at ss_cold and ff_hot,
+sample 1, show its p case deciding bit 3 to the n side on residues of
++11 mV and up to +35 mV, which no channel record shows; the cause was not
+found. The run now refuses a lean of an LSB or more, so the model bench
+withholds its figures where that happens (signoff/pending). ss_hot was not
+run before CI. ``make model-linearity``, ``model-sweep`` and ``model-yield``
+take sample 1 of every corner and stop where the run refuses. The sampling
+delay, the held gains and the reference's droop stay out of the model.
+
+The lean itself is a property of the design. The comparator decides bit 3
+up to about 1.9 mV against its residue after bits 6 to 4 went to one side,
+about 0.37 LSB, at tt. No circuit was changed for it, and its cause in the
+comparator and cdac was not isolated.

@@ -24,7 +24,7 @@ module channel_model (
     // -------------------------------------------------------------------------
 
     // Every quantity below must appear exactly once in the file, in SI units
-    localparam int COUNT = 16;
+    localparam int COUNT = 17;
 
     // Sources are the block runs of benches/model.tcl at the corner
     string names [COUNT] = '{
@@ -43,7 +43,8 @@ module channel_model (
         "comparator_offset_b",    // V, input where B flips, trim search
         "comparator_noise_a",     // V rms per decision, estimate from .noise
         "comparator_noise_b",     // V rms per decision, estimate from .noise
-        "comparator_resolution"   // V, residue undecided when clk rises, decision times
+        "comparator_resolution",  // V, residue undecided when clk rises, decision times
+        "comparator_imbalance"    // V, threshold shift per switched imbalance, imbalance run
     };
 
     real values [COUNT];
@@ -54,6 +55,7 @@ module channel_model (
     real top_open_delay, reset_memory_a, reset_memory_b, sampling_noise;
     real comparator_offset_a, comparator_offset_b;
     real comparator_noise_a, comparator_noise_b, comparator_resolution;
+    real comparator_imbalance;
 
     // Digits, signs, points and exponents only. The verdict is kept in flags,
     // because a return from inside the loop crashes Icarus.
@@ -131,6 +133,7 @@ module channel_model (
         comparator_noise_a    = values[13];
         comparator_noise_b    = values[14];
         comparator_resolution = values[15];
+        comparator_imbalance  = values[16];
 
         if (vref <= 0.0 || dac_attenuation <= 0.0 || follower_gain_a <= 0.0 || follower_gain_b <= 0.0)
             $fatal(1, "channel_model: %s: vref, dac_attenuation and the follower gains must be positive", path);
@@ -205,14 +208,24 @@ module channel_model (
             dac_voltage += step * (1 << (bit_index - 1)) * (int'(set_p[bit_index]) - int'(set_n[bit_index]));
     endfunction
 
-    // A residue under the resolution is not decided within the low phase: the
+    // Weight switched on the n side less the p side, over 64
+    function automatic real imbalance(input logic [6:0] set_p, input logic [6:0] set_n);
+        imbalance = 0.0;
+        for (int bit_index = 1; bit_index <= 6; bit_index++)
+            imbalance += (1 << (bit_index - 1)) * (int'(set_n[bit_index]) - int'(set_p[bit_index])) / 64.0;
+    endfunction
+
+    // The threshold is the offset plus comparator_imbalance times the
+    // imbalance: the comparator leans towards the side already switched. A
+    // residue under the resolution is not decided within the low phase: the
     // cdac's default pulse sets the n side and the SR latch keeps its state.
     task automatic decide(input real residue, input real offset, input real noise_rms,
                           inout integer seed, input logic [6:0] pointer,
                           inout logic [6:0] set_p, inout logic [6:0] set_n, inout logic held);
         real  difference;
         logic decided, positive;
-        difference = residue - offset + noise_rms * $dist_normal(seed, 0, MICRO) / MICRO;
+        difference = residue - offset - comparator_imbalance * imbalance(set_p, set_n)
+                   + noise_rms * $dist_normal(seed, 0, MICRO) / MICRO;
         decided  = difference > comparator_resolution || difference < -comparator_resolution;
         positive = decided && difference > 0.0;
         if (decided) held = positive;

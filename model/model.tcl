@@ -12,6 +12,7 @@ namespace eval model {
         follower_tau top_open_delay reset_memory_a reset_memory_b sampling_noise
         comparator_offset_a comparator_offset_b
         comparator_noise_a comparator_noise_b comparator_resolution
+        comparator_imbalance
     }
 
     variable boltzmann 1.380649e-23
@@ -347,7 +348,19 @@ proc model::block_runs {folder} {
     set follower [figures [file join $folder model_follower.log] {
         follower_gain_a follower_gain_b follower_offset_a_mv follower_offset_b_mv
         follower_tau_ns top_open_ns reset_memory_a reset_memory_b dac_attenuation
+        held_common_v
     }]
+
+    # The comparator on the held plates after bits 6 to 4 went to one side,
+    # preset from the follower run's common mode and DAC step
+    set reference 0.47
+    set span [expr {$reference * [dict get $follower dac_attenuation] * 56.0 / 64.0}]
+    set imbalance_deck [file join $folder model_imbalance.sp]
+    write_deck $imbalance_deck "model: decision threshold against switched imbalance" \
+        [file join $root benches model_imbalance.sp] \
+        [dict create vcm [dict get $follower held_common_v] span $span]
+    ngspice $imbalance_deck [file join $folder model_imbalance.log]
+    set imbalance [figures [file join $folder model_imbalance.log] {comparator_imbalance_mv}]
 
     # Parameters, each with its source
     set resolution 0.0
@@ -362,7 +375,7 @@ proc model::block_runs {folder} {
     set top  [mim_capacitance $env(SIGNOFF_NETLIST) top_p *]
 
     set parameters [dict create \
-        vref                  0.47 \
+        vref                  $reference \
         dac_attenuation       [dict get $follower dac_attenuation] \
         follower_gain_a       [dict get $follower follower_gain_a] \
         follower_gain_b       [dict get $follower follower_gain_b] \
@@ -377,7 +390,8 @@ proc model::block_runs {folder} {
         comparator_offset_b   [expr {[dict get $comparator offset_b_mv] * 1e-3}] \
         comparator_noise_a    [expr {[dict get $noise noise_a_uv] * 1e-6}] \
         comparator_noise_b    [expr {[dict get $noise noise_b_uv] * 1e-6}] \
-        comparator_resolution $resolution]
+        comparator_resolution $resolution \
+        comparator_imbalance  [expr {[dict get $imbalance comparator_imbalance_mv] * 1e-3}]]
     set sources [dict create \
         vref                  "the bench's reference, as in the channel bench" \
         dac_attenuation       "bit 6 step of cdac A on topa_p, model_follower" \
@@ -395,6 +409,7 @@ proc model::block_runs {folder} {
         comparator_offset_b   "trim search, model_comparator" \
         comparator_noise_a    [format "estimate from .noise to %.2f GHz, model_noise" [expr {$band * 1e-9}]] \
         comparator_noise_b    [format "estimate from .noise to %.2f GHz, model_noise" [expr {$band * 1e-9}]] \
-        comparator_resolution "decision times 1 mV and 10 mV past the offsets, model_comparator"]
+        comparator_resolution "decision times 1 mV and 10 mV past the offsets, model_comparator" \
+        comparator_imbalance  "bit 3's threshold after bits 6 to 4 on either side, model_imbalance"]
     return [list $parameters $sources]
 }

@@ -148,6 +148,21 @@ test resolution-default {a resolution wider than the residues stores the n side}
     lsort -unique [tone $wide wide]
 } -result 0
 
+test imbalance-outward {a threshold that leans to the switched side widens the tone} -body {
+    # Each bit after the first is pushed towards the side of those before
+    # it, so the codes move away from mid-scale
+    set leaning [parameters_with leaning [dict create comparator_imbalance [expr {0.5 * $lsb}]]]
+    set wide [dict get [spectrum::analyse [tone $leaning leaning] $cycles] signal]
+    set plain [dict get [spectrum::analyse $ideal_codes $cycles] signal]
+    expr {$wide > $plain + 0.1}
+} -result 1
+
+test imbalance-ramp {a lean of 0.2 LSB keeps a ramp's codes in order and every code} -body {
+    set leaning [parameters_with leaning_ramp [dict create comparator_imbalance [expr {0.2 * $lsb}]]]
+    set codes [model::record $program $leaning [file join $folder leaning_ramp.codes] 0 0.45 512 ramp]
+    list [expr {$codes eq [lsort -integer $codes]}] [llength [lsort -unique -integer $codes]]
+} -result {1 128}
+
 # ------------------------------------------------------------------------------
 # Figures of the block runs
 # ------------------------------------------------------------------------------
@@ -281,7 +296,7 @@ test read-missing {the bench's reader refuses a file with a name left out} -body
 
 test read-ideal {the ideal file reads back with every name} -body {
     llength [dict keys [model::read_parameters $ideal]]
-} -result 16
+} -result 17
 
 test write-missing {writing a parameter set with a name left out is an error} -body {
     set parameters [model::read_parameters $ideal]
