@@ -240,20 +240,20 @@ that are not met stand in signoff/pending with their best figures.
      - >= 34 dB, 3 samples
      - 37.8 to 40.6 dB
      - withheld
-     - not run
-     - withheld at samples 1 and 2
+     - 34.2 to 37.2
+     - withheld at samples 1 and 2, 38.9 at sample 3
      - model, parameters from the extracted follower and the schematic
-       comparator and cdac (signoff sim runs build/signoff/mod2 and mod1)
+       comparator and cdac (.ci/run on 9d24762)
      - met at tt; the imbalance run refuses its figure at ss_cold and
-       ff_hot
+       ff_hot samples 1 and 2, and its lean at ss_hot and ff_hot sample 3
+       has the sign opposite to tt's
    * - model_agreement
      - within 0.5 bit at tt
      - 0.290 bit (0.314 with the model's noise)
      -
      -
      -
-     - model against extracted, agreement (signoff sim run
-       build/signoff/agr1)
+     - model against extracted, agreement (.ci/run on 9d24762)
      - met with the comparator's lean in the model
    * - logic_code_errors
      - 0
@@ -404,10 +404,10 @@ comparator resolution (uV)              < 0.01    1763      905       < 0.01
 
 The lean was added after the run of that table. The model bench at tt reads
 2.33 to 2.39 mV over the three samples (``signoff sim signoff/channel.toml
-model --corner tt``, run build/signoff/mod2). An earlier form of the run,
-without its check of the lean, failed at ss_cold and read -29.9, -27.2 and
--5.5 mV at ff_hot (run build/signoff/mod1); the present form refuses a lean
-of an LSB or more, which takes out ff_hot samples 1 and 2 (design notes,
+model --corner tt``, run build/signoff/mod2, and the same in ``.ci/run`` on
+9d24762). In that CI run it refuses its figure at ss_cold and at ff_hot
+samples 1 and 2, and reads -2.20, -1.95 and -2.13 mV at ss_hot and
+-5.47 mV at ff_hot sample 3, the sign opposite to tt's (design notes,
 note 30).
 
 The model bench's follower run still finds a share of the previous sample on

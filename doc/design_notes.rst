@@ -1324,7 +1324,8 @@ build/signoff/agr1, with a 10 ns case; the bench now gives bit 3 a period
 for its default pulse). The model bench at tt reads 2.33 to 2.39 mV over the
 three mismatch samples and model_sndr 37.8 to 40.6 dB, against 38.3 to
 41.5 dB before (``signoff sim signoff/channel.toml model --corner tt``, run
-build/signoff/mod2).
+build/signoff/mod2). ``.ci/run`` on 9d24762 gave the same: a lean of
+2.255 mV, the model at 6.914 bit and the gap at 0.290 bit.
 
 At ss_cold and ff_hot the run does not stand for the conversion. With a
 10 ns case and no check of the lean (``signoff sim signoff/channel.toml
@@ -1334,8 +1335,13 @@ ss_cold, where bit 3 was left to neither side, and read -29.9, -27.2 and
 sample 1, show its p case deciding bit 3 to the n side on residues of
 +11 mV and up to +35 mV, which no channel record shows; the cause was not
 found. The run now refuses a lean of an LSB or more, so the model bench
-withholds its figures where that happens (signoff/pending). ss_hot was not
-run before CI. ``make model-linearity``, ``model-sweep`` and ``model-yield``
+withholds its figures where that happens (signoff/pending). In ``.ci/run``
+on 9d24762 it refused all three samples at ss_cold (thresholds -3.2 and
++11.2, -5.3 and +8.3, -7.5 and +5.8 mV) and samples 1 and 2 at ff_hot, and
+read -2.20, -1.95 and -2.13 mV at ss_hot and -5.47 mV at ff_hot sample 3,
+the sign opposite to tt's 2.33 to 2.39 mV. The model takes those, and
+model_sndr reads 34.2 to 37.2 dB at ss_hot and 38.9 dB at ff_hot sample 3;
+they were not checked against the channel's decisions at those corners. ``make model-linearity``, ``model-sweep`` and ``model-yield``
 take sample 1 of every corner and stop where the run refuses. The sampling
 delay, the held gains and the reference's droop stay out of the model.
 

@@ -90,8 +90,7 @@ The findings are listed in the table below with their severity and fix.
      - enob_gap_bits is computed with the model's noise off, and the gap with
        noise is printed as a note.
      - The agreement bench (model_agreement): 0.290 bit with the model's
-       noise off, 0.314 bit with it on, at tt (``signoff sim``, run
-       build/signoff/agr1), with the comparator's lean towards the switched
+       noise off, 0.314 bit with it on, at tt (``.ci/run`` on 9d24762), with the comparator's lean towards the switched
        side in the model (design notes, note 30). The model's own tests
        (tests/model.test) show that 0.3 LSB rms of noise costs 0.50 to
        0.55 bit, against 0.53 bit from 10 log10(1 + 12 x 0.09) / 6.02.

@@ -34,8 +34,8 @@ The follower is drawn (`layout/follower.tcl`), and every channel bench simulates
 | follower_thd | <= -45 dBc | -59.2 | -50.6 | -50.6 | -58.9 | extracted, follower bench | met with the top plates grounded in reset; the follower bench's figures hold for idle DACs, and the held output in the whole channel was not judged again |
 | comparator_delay | <= 0.9 ns | 0.426 | 0.805 | 0.722 | 0.285 | schematic with wire loads, each corner's own common-mode range, comparator bench | withheld at ss_cold, where the bench's 0.5 mV case decides too late for its bit latch, pending |
 | comparator_offset | sigma <= 4.0 mV, 50 samples at tt | 3.16 | | | | schematic with wire loads, offset bench | met on the schematic at 0.3 V common mode; the drawn comparator, extracted, fails it at 0.2 V and below, where bits 5 to 0 are decided, pending as layout-comparator and extracted-channel |
-| model_sndr | >= 34 dB, 3 samples | 37.8 to 40.6 | withheld | not run | withheld at samples 1 and 2 | model, parameters from block runs (extracted follower, schematic comparator and cdac), model bench, `signoff sim` runs build/signoff/mod2 and mod1 before CI | met at tt only; the imbalance run refuses its figure at ss_cold and ff_hot (note 30), pending |
-| model_agreement | within 0.5 bit at tt | 0.290 | | | | model against the extracted channel, model's noise off (0.314 bit with it on), agreement bench, `signoff sim` run build/signoff/agr1 before CI | met with the comparator's lean in the model (design notes, note 30) |
+| model_sndr | >= 34 dB, 3 samples | 37.8 to 40.6 | withheld | 34.2 to 37.2 | withheld at samples 1 and 2, 38.9 at sample 3 | model, parameters from block runs (extracted follower, schematic comparator and cdac), model bench, .ci/run on 9d24762 | met at tt; at ss_hot and ff_hot sample 3 the model's lean has the sign opposite to tt's (note 30); pending |
+| model_agreement | within 0.5 bit at tt | 0.290 | | | | model against the extracted channel, model's noise off (0.314 bit with it on), agreement bench, .ci/run on 9d24762 | met with the comparator's lean in the model (design notes, note 30) |
 | logic_code_errors | 0 | 0 of 4096 | | | | RTL around the model, logic bench | met |
 | logic_reset_unknowns | 0 | 0 | | | | RTL and synthesised netlist in Icarus, reset bench | met |
 | logic_setup_slack | >= 0 ns | 0.230 slow, 0.468 fast | | | | routed logic, flow bench | met |
@@ -59,7 +59,7 @@ The drawn cells have configurations of their own, `signoff/follower.toml` and `s
 | follower (26,136 um2) | clean | match | follower_open <= 0.9 ns | 0.502 | 0.824 | 0.889 | 0.343 | signed off (SIGNOFF PASS) |
 | comparator (2,585 um2) | clean | devices matched by netgen, refused while the schematic keeps its wire loads | block_delay <= 0.9 ns, 3 mV of both signs | 0.537 | none | none | 0.359 | open, pending |
 
-Each top-plate switch of the follower has an always-off dummy of the same drawing beside it, fed from the other output, so the feedthrough of the follower outputs into the floating top plates cancels between the two sides (design notes, note 15). Each top plate is now grounded in its sub-SAR's reset by a drawn stack: a plate device on a reset line of its own sub-SAR, in series with a device on clk that lets go when clk falls (note 29). The plates no longer keep the previous sample at the slow corners, follower_thd is met at every corner (-50.6 dBc at ss_cold and ss_hot in the follower bench, whose DACs stay idle), the two plates end the reset within 0.7 mV of each other (top_plate_reset), and the channel gains about a bit at ss_cold and ss_hot. Without the memory, A's and B's held gains parted at the slow corners, so A's boost nodes moved next to row 1, two MOS loads on open_a make A open with B, and A's plate tracks carry as much wiring as B's; the two sub-SARs' amplitudes now agree within 0.7 % at every corner. The plate devices add about 10 fF to each plate, so the held peak now reaches the ends of the DAC's range at ff_hot, where ENOB falls from 6.64 to 5.41 bit. A higher vref clears the range but cost THD at ss_cold in the follower bench, so vref stays at 0.47 V and the range stands in `signoff/pending` as dac-range. With the drawn comparator extracted as well, before the plate reset, the channel read 6.31, 3.83, 4.84 and 6.51 bit at tt, ss_cold, ss_hot and ff_hot, because the drawn comparator decides late at the slow corners (note 13). The logic with its clock tree draws 1.42 mW at tt, and three attempts at the analog power saved at most 0.16 mW (note 20). The cdac's default pulse lasts 0.18 ns at the slow corners against the plan's 0.1 ns (note 21). Before the plate reset, with A's top-plate opening 29 ps after B's, the bin-1 spur read -48.7 dBc against -55 dBc, but it read -49.5 dBc without the skew as well, from a 0.7 % gain mismatch between A and B (note 24); the channel now reads -53.0 dBc at tt without skew, and the skewed run was not repeated. `make crossed` runs the crossings of the ranges outside CI (note 28). Before the plate reset every block worked there, enob_corners held with 5.22 bit at its worst, ss with bcs passives, follower_thd read -43.0 dBc at that crossing, the comparator bench withheld its delay there as at ss_cold, and sink_headroom and reference_error were missed at every crossing. With the plate reset, the phases bench was run again at the four crossings (openings by 0.818 ns, plates within 0.43 mV of each other at the end of reset), and the follower and channel benches at ss_cold_bcs: follower_thd reads -45.6 dBc and the channel 6.36 bit there. The model now has the comparator's lean towards the side already switched, from a block run of the sub-SAR on the drawn follower's plates, and model_agreement reads 0.290 bit at tt; that block run refuses its own figure at ss_cold and ff_hot, where model_sndr is withheld (note 30).
+Each top-plate switch of the follower has an always-off dummy of the same drawing beside it, fed from the other output, so the feedthrough of the follower outputs into the floating top plates cancels between the two sides (design notes, note 15). Each top plate is now grounded in its sub-SAR's reset by a drawn stack: a plate device on a reset line of its own sub-SAR, in series with a device on clk that lets go when clk falls (note 29). The plates no longer keep the previous sample at the slow corners, follower_thd is met at every corner (-50.6 dBc at ss_cold and ss_hot in the follower bench, whose DACs stay idle), the two plates end the reset within 0.7 mV of each other (top_plate_reset), and the channel gains about a bit at ss_cold and ss_hot. Without the memory, A's and B's held gains parted at the slow corners, so A's boost nodes moved next to row 1, two MOS loads on open_a make A open with B, and A's plate tracks carry as much wiring as B's; the two sub-SARs' amplitudes now agree within 0.7 % at every corner. The plate devices add about 10 fF to each plate, so the held peak now reaches the ends of the DAC's range at ff_hot, where ENOB falls from 6.64 to 5.41 bit. A higher vref clears the range but cost THD at ss_cold in the follower bench, so vref stays at 0.47 V and the range stands in `signoff/pending` as dac-range. With the drawn comparator extracted as well, before the plate reset, the channel read 6.31, 3.83, 4.84 and 6.51 bit at tt, ss_cold, ss_hot and ff_hot, because the drawn comparator decides late at the slow corners (note 13). The logic with its clock tree draws 1.42 mW at tt, and three attempts at the analog power saved at most 0.16 mW (note 20). The cdac's default pulse lasts 0.18 ns at the slow corners against the plan's 0.1 ns (note 21). Before the plate reset, with A's top-plate opening 29 ps after B's, the bin-1 spur read -48.7 dBc against -55 dBc, but it read -49.5 dBc without the skew as well, from a 0.7 % gain mismatch between A and B (note 24); the channel now reads -53.0 dBc at tt without skew, and the skewed run was not repeated. `make crossed` runs the crossings of the ranges outside CI (note 28). Before the plate reset every block worked there, enob_corners held with 5.22 bit at its worst, ss with bcs passives, follower_thd read -43.0 dBc at that crossing, the comparator bench withheld its delay there as at ss_cold, and sink_headroom and reference_error were missed at every crossing. With the plate reset, the phases bench was run again at the four crossings (openings by 0.818 ns, plates within 0.43 mV of each other at the end of reset), and the follower and channel benches at ss_cold_bcs: follower_thd reads -45.6 dBc and the channel 6.36 bit there. The model now has the comparator's lean towards the side already switched, from a block run of the sub-SAR on the drawn follower's plates, and model_agreement reads 0.290 bit at tt; that block run refuses its own figure at ss_cold and ff_hot samples 1 and 2, where model_sndr is withheld, and reads a lean of the opposite sign at ss_hot (note 30).
 
 <p><img src="doc/images/follower.png" width="400" alt="follower layout"> <img src="doc/images/comparator.png" width="400" alt="comparator layout"></p>
 
