@@ -208,11 +208,10 @@ module channel_model (
             dac_voltage += step * (1 << (bit_index - 1)) * (int'(set_p[bit_index]) - int'(set_n[bit_index]));
     endfunction
 
-    // Weight switched on the n side less the p side, over 64
+    // Weight switched on the n side less the p side, over 64: the DAC's
+    // voltage in units of its full step, with the sign of the n side
     function automatic real imbalance(input logic [6:0] set_p, input logic [6:0] set_n);
-        imbalance = 0.0;
-        for (int bit_index = 1; bit_index <= 6; bit_index++)
-            imbalance += (1 << (bit_index - 1)) * (int'(set_n[bit_index]) - int'(set_p[bit_index])) / 64.0;
+        imbalance = -dac_voltage(set_p, set_n) / (vref * dac_attenuation);
     endfunction
 
     // The threshold is the offset plus comparator_imbalance times the
